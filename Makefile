@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# Makefile : layouts, netlists, tests and sign-off
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+VARIANTS := $(shell tclsh cells/views.tcl --names)
+SOURCES  := $(wildcard cells/*.tcl cells/*/*.tcl)
+VIEWS    := $(wildcard cells/*/*.sch cells/*/*.sym)
+
+.PHONY: all layouts netlists signoff test clean
+
+all: layouts netlists
+
+# ============================================================================
+# Layouts and netlists
+# ============================================================================
+
+layouts: build/gds/.built
+
+build/gds/.built: $(SOURCES)
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) cells/build.tcl > build/layouts.log 2>&1 \
+	    || { cat build/layouts.log; exit 1; }
+	@grep '^build:' build/layouts.log
+	@touch $@
+
+netlists: $(VARIANTS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: cells/netlist.sh $(SOURCES) $(VIEWS)
+	sh cells/netlist.sh $*
+
+# ============================================================================
+# Sign-off and tests
+# ============================================================================
+
+signoff: layouts netlists
+	signoff run signoff/enamel.toml
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

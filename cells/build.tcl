@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------------
+# build.tcl : draw every variant in Magic and write GDS
+# ----------------------------------------------------------------------------
+
+set top [file dirname [file dirname [file normalize [info script]]]]
+set table  [expr {[info exists env(ENAMEL_VARIANTS)] ? $env(ENAMEL_VARIANTS) : "$top/cells/variants.tcl"}]
+set outdir [expr {[info exists env(ENAMEL_OUT)] ? $env(ENAMEL_OUT) : "$top/build"}]
+set only   [expr {[info exists env(ENAMEL_ONLY)] ? $env(ENAMEL_ONLY) : ""}]
+
+proc fail {message} {
+    puts stderr "build: $message"
+    exit 1
+}
+
+# Table and parameter checks before anything is drawn
+if {[catch {
+    source $top/cells/conventions.tcl
+    foreach family {tgate ccpair} {
+        source $top/cells/$family/$family.tcl
+    }
+    source $table
+    dict for {name entry} $enamel::variants {
+        [dict get $entry family]::check [dict get $entry params]
+    }
+} message]} {
+    fail $message
+}
+
+file mkdir $outdir/gds $outdir/mag
+units internal
+snap internal
+drc euclidean on
+drc style drc(full)
+
+dict for {name entry} $enamel::variants {
+    if {$only ne "" && $name ni $only} continue
+    if {[catch {[dict get $entry family]::draw $name [dict get $entry params]} message]} {
+        fail "$name: $message"
+    }
+    select top cell
+    drc check
+    drc catchup
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        incr count [llength $boxes]
+        set corner {}
+        foreach value [lrange [lindex $boxes 0] 0 1] {
+            lappend corner [format %.3f [expr {$value * 0.005}]]
+        }
+        puts "build: $name: [llength $boxes] x $why at $corner"
+    }
+    puts "build: $name: Magic DRC $count"
+    cd $outdir/mag
+    save $name
+    cd $top
+    gds write $outdir/gds/$name.gds
+}
+quit -noprompt

@@ -1,0 +1,169 @@
+# ----------------------------------------------------------------------------
+# conventions.tcl : grid, pins, rings and variant names
+# ----------------------------------------------------------------------------
+
+namespace eval enamel {
+
+    # ========================================================================
+    # Grid and pins
+    # ========================================================================
+
+    variable mfg_grid   0.005
+    variable place_grid 0.46
+    variable pin_layer  metal2
+    variable pin_width  0.46
+    variable rail_layer metal1
+
+    # ========================================================================
+    # Kit limits for the devices the library draws
+    # ========================================================================
+
+    variable devices {
+        nfet  sky130_fd_pr__nfet_01v8_lvt
+        pfet  sky130_fd_pr__pfet_01v8_lvt
+    }
+    variable min_l        0.35
+    variable min_w_finger 0.42
+
+    # ========================================================================
+    # Guard rings
+    # ========================================================================
+
+    variable ring_width   0.34
+    variable ring_space   0.40
+    variable well_overlap 0.18
+
+    variable families {}
+    variable variants {}
+}
+
+# ============================================================================
+# Number helpers
+# ============================================================================
+
+proc enamel::snap {x} {
+    variable mfg_grid
+    return [format %.3f [expr {round($x / $mfg_grid) * $mfg_grid}]]
+}
+
+proc enamel::grid_up {x} {
+    variable place_grid
+    return [format %.3f [expr {ceil($x / $place_grid - 1e-9) * $place_grid}]]
+}
+
+# Decimal point becomes 'p' so that names stay legal in SPICE, GDS and Magic
+proc enamel::name_value {x} {
+    set text [string trimright [string trimright [format %.3f $x] 0] .]
+    return [string map {. p} $text]
+}
+
+# ============================================================================
+# Parameter checks
+# ============================================================================
+
+# A family registers each parameter as {name kind limit}, kind being
+# real (limit is the least value), int (least value), even (least value)
+# or enum (limit is the list of legal words).
+proc enamel::family {name fields spec} {
+    variable families
+    dict set families $name [dict create fields $fields spec $spec]
+}
+
+proc enamel::check {family params} {
+    variable families
+    if {![dict exists $families $family]} {
+        error "$family: no such primitive family"
+    }
+    if {[llength $params] % 2 != 0} {
+        error "$family: parameters must be name and value pairs, got '$params'"
+    }
+    set spec [dict get $families $family spec]
+    set known {}
+    foreach item $spec {
+        lassign $item name kind limit
+        lappend known $name
+        if {![dict exists $params $name]} {
+            error "$family: parameter $name is missing"
+        }
+        set value [dict get $params $name]
+        switch -- $kind {
+            real {
+                if {![string is double -strict $value]} {
+                    error "$family: $name = '$value' is not a number"
+                }
+                if {$value < $limit - 1e-9} {
+                    error "$family: $name = $value is below the least allowed $limit"
+                }
+                dict set params $name [expr {double($value)}]
+            }
+            int - even {
+                if {![string is integer -strict $value]} {
+                    error "$family: $name = '$value' is not a whole number"
+                }
+                if {$value < $limit} {
+                    error "$family: $name = $value is below the least allowed $limit"
+                }
+                if {$kind eq "even" && $value % 2 != 0} {
+                    error "$family: $name = $value must be even"
+                }
+            }
+            enum {
+                if {$value ni $limit} {
+                    error "$family: $name = '$value' is not one of [join $limit {, }]"
+                }
+            }
+            default {
+                error "$family: parameter $name has unknown kind $kind"
+            }
+        }
+    }
+    foreach name [dict keys $params] {
+        if {$name ni $known} {
+            error "$family: unknown parameter $name"
+        }
+    }
+    return $params
+}
+
+# ============================================================================
+# Variant names
+# ============================================================================
+
+# A name holds the family and each named field in order, for example
+# ccpair_p_w20_l0p5_f4. Enum fields give their bare value.
+proc enamel::variant_name {family params} {
+    variable families
+    set params [enamel::check $family $params]
+    set parts [list $family]
+    set spec [dict get $families $family spec]
+    foreach field [dict get $families $family fields] {
+        set value [dict get $params $field]
+        set kind {}
+        foreach item $spec {
+            if {[lindex $item 0] eq $field} {set kind [lindex $item 1]}
+        }
+        if {$kind eq "enum"} {
+            lappend parts $value
+        } else {
+            lappend parts $field[enamel::name_value $value]
+        }
+    }
+    return [join $parts _]
+}
+
+proc enamel::variant {family params} {
+    variable variants
+    set name [enamel::variant_name $family $params]
+    if {[dict exists $variants $name]} {
+        error "$name: variant listed twice"
+    }
+    dict set variants $name [dict create family $family params $params]
+    return $name
+}
+
+# ============================================================================
+# Drawing and rings
+# ============================================================================
+
+source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] ring ring.tcl]

@@ -1,0 +1,39 @@
+# ----------------------------------------------------------------------------
+# views.test : schematics and symbols follow the variants table
+# ----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+test views-1 {every committed view equals the one the table gives} -body {
+    exec tclsh [file join $root cells views.tcl] --check
+} -match glob -result {views.tcl: * view files up to date}
+
+test views-4 {a size changed in the table but not in the views fails} -setup {
+    set copy [makeDirectory views_copy]
+    file copy [file join $root cells] $copy
+    set table [file join $copy cells variants.tcl]
+    set fd [open $table]
+    set text [read $fd]
+    close $fd
+    set fd [open $table w]
+    puts -nonewline $fd [string map {{wn 1  wp 1 } {wn 2  wp 1 }} $text]
+    close $fd
+} -body {
+    list [catch {exec tclsh [file join $copy cells views.tcl] --check} output] \
+        [regexp {tgate_wn2_wp1_l0p35_f1.sch: missing} $output] \
+        [regexp {tgate_wn1_wp1_l0p35_f1.sch: no such variant} $output]
+} -cleanup {
+    removeDirectory views_copy
+} -result {1 1 1}
+
+test views-2 {the port order of a pair} -body {
+    exec tclsh [file join $root cells views.tcl] --ports ccpair_p_w32_l0p5_f8_abba
+} -result {DA DB GA GB S VDD}
+
+test views-3 {an unknown variant has no ports} -body {
+    exec tclsh [file join $root cells views.tcl] --ports nokit_cell
+} -returnCodes error -result {views.tcl: nokit_cell: no such variant in cells/variants.tcl}
+
+cleanupTests

@@ -1,0 +1,67 @@
+# enamel-kit
+
+enamel-kit is a library of matched SKY130 analog layout primitives on one pin and grid convention. It is proved on a 1.2 V second-order, 1-bit, fully differential switched-capacitor sigma-delta modulator with a 20 kHz band at fs = 5.12 MHz. Every device is an nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um, or a cap_mim_m3_1. Each primitive is a Magic Tcl generator with an xschem schematic and symbol for every named size, and each sits in its own closed guard ring.
+
+## 1. Commands
+
+Two commands cover the project. Both run from the repository root.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | draws every layout with Magic, netlists every schematic with xschem, then runs `signoff run signoff/enamel.toml` |
+| `make test` | runs the project's own tests (tcltest) and ends with a line `N passed, N failed` |
+
+`bash .ci/run` is what CI runs: it installs what a fresh machine lacks, runs both commands and prints signoff/pending.
+
+## 2. Sign-off
+
+The project needs the `signoff` command of this machine (`signoff help`), which judges DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, and the specification rows on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, which is the normal state while the modulator is being built.
+
+signoff/enamel.limits.toml is the locked specification, copied unchanged, and signoff/enamel.toml includes it. signoff/pending holds every binding row not yet met and every cell, bench, view, check, fault and stretch row of the plan not yet built.
+
+## 3. Tools
+
+The flow needs the tools below on PATH, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
+
+| Tool | Used for |
+|---|---|
+| signoff | sign-off |
+| magic | layout generators, DRC and extraction |
+| netgen | LVS (called by signoff) |
+| xschem | schematics, symbols and netlists |
+| ngspice | benches and characterisation decks |
+| klayout | DRC (called by signoff) |
+| tclsh with tcltest | generators' checks and the test suite |
+
+## 4. Primitives
+
+Every generator sources cells/conventions.tcl, which fixes the grid, the pins, the rings and the variant names. cells/variants.tcl lists each size that a block uses, and `tclsh cells/views.tcl` writes its schematic and symbol from that table.
+
+| Primitive | Folder | Ports |
+|---|---|---|
+| transmission-gate switch | cells/tgate | A B EN ENB VDD VSS |
+| common-centroid pair with dummies | cells/ccpair | DA DB GA GB S VDD (pfet) or VSS (nfet) |
+| substrate and n-well guard rings | cells/ring | drawn inside each primitive |
+
+The conventions are the following.
+
+| Item | Rule |
+|---|---|
+| outline | the outer edge of the outermost ring or n-well, at the origin, a whole number of 0.46 um steps in each direction |
+| signal pins | metal2, 0.3 um wide and 0.46 um long, reaching the outline |
+| supply pins | metal1 on the ring, VSS on a substrate ring, VDD on an n-well ring |
+| pin names | upper case, as in the port lists above |
+| rings | closed loops of tap, local interconnect and metal1, 0.34 um wide, crossed by signals on metal2 only |
+| variant names | family, then each parameter with its value, with p for the decimal point (tgate_wn48_wp48_l0p35_f8) |
+
+## 5. Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | conventions, drawing helpers, one folder per primitive, the variants table |
+| benches/ | ngspice benches and characterisation decks |
+| signoff/ | enamel.toml, the locked limits copy, pending |
+| tests/ | the project's own tests, tests/cases/ for inputs written here |
+| doc/ | design review |
+
+Built files (GDS, netlists, logs) go under build/ and are never committed.
