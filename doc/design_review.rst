@@ -1,0 +1,143 @@
+Design review
+=============
+
+1. Findings of the first review
+-------------------------------
+
+The plan of the modulator was reviewed once before any design work, in three passes: ordinary operation, limits and mode changes, and budgets. The twelve findings are kept below with the failing case, the fix taken into the plan and the test or run that must cover each. A finding stays open until that test or run exists in this repository and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 10 22 14 4
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - R1
+     - Switched-capacitor CMFB on the first-stage NMOS loads is positive feedback
+     - A capacitive CMFB does not invert and the path from the NMOS load gates to the output does not invert either. dVocm/dVctl was +283 V/V to +292 V/V at the three corners, and the closed loop took both outputs to 1.2 V within 1 us.
+     - blocks ota_gain, ota_pm and sndr
+     - The CMFB acts on the gates of the second-stage PMOS loads, and the first stage sets its own common mode.
+     - ota_loop reports the sign and phase margin of the common-mode loop at three corners
+     - open
+   * - R2
+     - The first integrator used 96 % of the OTA output window at -6 dBFS
+     - With a1 = 0.5 a peak of 2.24 reference units swings 0.263 V to 0.937 V per side against a window of 0.25 V to 0.95 V, and a window 17 mV narrower dropped the model's SNDR under 70 dB.
+     - little margin on sndr
+     - a1 = 0.4 (Cf1 = 2.5 pF) and g = 1/5, which use 77 % and 72 % of the window
+     - the sizing script prints both swing margins, and ota_loop reports the gain at 0.25 V and 0.95 V
+     - open
+   * - R3
+     - The code test left the comparator 6.25 mV at its narrowest decision
+     - With g = 1/8 the first decision in the bins next to zero is g x 0.6 V / 12. A comparator that only meets the 20 mV row (sigma 6.7 mV) exceeds that on 35 % of dies.
+     - margin on dc_codes
+     - g = 1/5 gives 10 mV. The comparator input pair variant ccpair_n_w8_l1_f4_abba is sized for a pair sigma near 1.3 mV, which leaves room for a 3 sigma comparator offset near 5 mV (section 3).
+     - comp_offset at three corners, and the code-test yield over 40 mismatch samples outside CI
+     - open
+   * - R4
+     - Reset followed by four clocks reads stale bits
+     - b[k] is latched in phase 1 of clock k + 1 and DOUT registers it one edge later, so four edges give the reset-state decision and two or three code bits. RST cleared neither the SR latch nor the DOUT register.
+     - blocks dc_codes
+     - RST clears the latch and the register, the first decision is discarded and K + 2 edges are read.
+     - sdm_codes, and a model test of the DOUT latency
+     - open
+   * - R5
+     - Shorting Cf for reset moves the OTA inputs to 0.6 V
+     - The summing nodes follow the 0.6 V output common mode, the PMOS pair then needs a source above 1.2 V at ss and -40 C, and the common mode recovers only by 2/3 a clock through the code test.
+     - blocks dc_codes at the crossing
+     - RST ties the summing-node plate of each Cf to VCMI and its output plate to VCM.
+     - sdm_codes at three corners and at the ss, -40 C crossing
+     - open
+   * - R6
+     - A nulling transmission gate at mid-rail collapses the phase margin when cold
+     - A gate held on at 0.59 V goes from 10 kOhm at tt to 196 kOhm at ss and -40 C (357 kOhm at 1.14 V), which cuts Cc out and leaves 18 to 23 degrees.
+     - blocks ota_pm at the crossing
+     - plain Miller compensation with no nulling gate, the right-half-plane zero above 140 MHz
+     - ota_loop at three corners and at the ss, -40 C, 1.14 V crossing
+     - open
+   * - R7
+     - The quarter-width tail faults are probably not caught
+     - The first-stage gain falls only 1.8 dB at a quarter of the tail current, the phase margin rises, and a slew model gives 73 dB of SNDR at Cc = 0.34 pF.
+     - fault coverage
+     - Expected misses are listed with their figures. The design is not changed to catch them.
+     - the two fault entries, with ota_settle figures of the patched copy
+     - open
+   * - R8
+     - The CI time did not close
+     - A 153-transistor deck took 143 timepoints a clock at 1.3 ms each. Ten long runs of 4,096 clocks came to 63 to 125 minutes on two cores, and trnoise at 1 ns multiplied the timepoints by 6.9.
+     - blocks the 60-minute CI limit
+     - short form of 2,048 clocks, SNDR faults on a tt-only row, one trnoise sample a clock away from the edges, a measured budget under 50 minutes
+     - the CI time recorded in the README, and a 100-clock timing run of the extracted modulator
+     - open
+   * - R9
+     - The settling term with the real gm costs 20 dB
+     - Eq. 5 with gm = 62 uS (pfet lvt at 4 uA, ss_hot), Cs1 = 1 pF and an 8 uA slew current gives 57 dB.
+     - margin on sndr
+     - OTA 1 tail of 16 uA (gm about 88 uS, 83 dB). The OTA input pair variant ccpair_p_w32_l0p5_f8_abba is sized for that gm (section 3).
+     - the sizing script prints Eq. 5 with gm and slew current from ota_settle
+     - open
+   * - R10
+     - Quantisation noise was overstated
+     - The loop model gives 84.9 dB in band at -6 dBFS (82.9 dB at N = 4096), not 88 dB.
+     - minor
+     - budget total restated as about 79 dB
+     - behavioural model and sizing script
+     - open
+   * - R11
+     - MIM area about twice the estimate
+     - Per-unit metal3 bottom plates, rule capm.11 (1.34 um) and metal3 routing give a unit pitch of 7.8 um by 11 um, and about 230 units with dummies.
+     - margin on area
+     - area restated as about 40,000 um2 of 80,000 um2, recounted from drawn units before the modulator layout
+     - the area row and a floor-plan count in the modulator layout
+     - open
+   * - R12
+     - Input switches at mid-rail are weak when cold
+     - A 2/0.35 gate at 0.6 V is 17 kOhm at tt and 210 kOhm at ss and -40 C, so a 10 ns time constant on 1 pF needs 40 um to 90 um per device.
+     - margin at the crossing
+     - The input sampling switch variant is sized at the ss, -40 C, 1.14 V crossing (section 3).
+     - switch resistance run at the crossing, recorded in the datasheet
+     - open
+
+2. Cases of the second review
+-----------------------------
+
+A second reading of the plan and the specification found the four cases below. Each holds for the plan as written. None of the parts they concern is built yet, so each rule is recorded here and the case stands in signoff/pending under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 36 26 14
+
+   * - Id
+     - Case
+     - Why it holds
+     - Rule for the part
+     - Pending key
+   * - S1
+     - Reset leaves an offset-dependent charge on the integrators
+     - During RST the OTA runs open loop against the reset switches. With 1 mV of offset, a first-stage gain near 30 and gm2 = 300 uS each output drives about 4.5 uA into its switch, so even 1 kOhm leaves 9 mV on Cf2 against a 10 mV narrowest decision. dc_codes runs without mismatch and would not see it.
+     - Both OTA output branches are off while RST is high, so that only VCM sets the output plates. sdm_codes runs on the schematic with OTA mismatch before the layout starts.
+     - plan:case:reset_offset
+   * - S2
+     - The SNDR bench can leave the third harmonic out of band
+     - At N = 2048 a bin is 2.5 kHz and the band ends at bin 8, so a tone in bin 3 or above puts its third harmonic out of band, and HD3 of -60 dBc would pass the 70 dB row.
+     - The sdm_fft tone sits where its second and third harmonics fall in band in both the short and the full form, sndr_db counts them, and N is never below 2048.
+     - plan:case:tone_hd3
+   * - S3
+     - Code and latency depend on the clock half in which RST falls
+     - If RST falls while CLK is high, the next phase 2 integrates with the DAC at none and the first rising edge latches b[1] instead of the reset state, so the user discards a code bit.
+     - The internal reset is held until the first rising CLK edge after RST falls, so that both cases start with a full phase 1. sdm_codes releases RST in each clock half.
+     - plan:case:reset_phase
+   * - S4
+     - No budget or bench holds OTA flicker noise
+     - The band reaches down to DC and OTA 1 has no chopping, yet sdm_fft injects only kT/C. 80 uV of input-referred flicker noise would leave about 68 dB while the bench reads near 79 dB.
+     - .noise of the OTA in its integrating network, flicker included, integrated to 20 kHz at three corners, with that power added to the sdm_fft noise source
+     - plan:case:ota_flicker
+
+3. Sizing of the first primitives
+---------------------------------
+
+The first variants were sized with R3, R9 and R12 in mind. The figures below come from the characterisation decks in benches/char, run as named. None of these runs closes a finding, because each finding is covered only by the bench of the finished block.
