@@ -2,10 +2,10 @@
 # variants.tcl : every sized primitive the blocks use
 # ----------------------------------------------------------------------------
 
-# Switches
-enamel::variant tgate  {wn 48 wp 48 l 0.35 f 8}
-enamel::variant tgate  {wn 1  wp 1  l 0.35 f 1}
+# Input sampling switch, then CMFB and reset switch
+enamel::variant tgate  {wn 112 wp 112 l 0.35 f 14}
+enamel::variant tgate  {wn 2   wp 2   l 0.35 f 1}
 
-# Pairs
-enamel::variant ccpair {type p w 32 l 0.5 f 8 pattern abba}
-enamel::variant ccpair {type n w 8  l 1   f 4 pattern abba}
+# OTA input pair, then comparator input pair
+enamel::variant ccpair {type p w 48 l 0.35 f 8 pattern abba}
+enamel::variant ccpair {type n w 32 l 1    f 8 pattern abba}

@@ -35,7 +35,7 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - The code test left the comparator 6.25 mV at its narrowest decision
      - With g = 1/8 the first decision in the bins next to zero is g x 0.6 V / 12. A comparator that only meets the 20 mV row (sigma 6.7 mV) exceeds that on 35 % of dies.
      - margin on dc_codes
-     - g = 1/5 gives 10 mV. The comparator input pair variant ccpair_n_w8_l1_f4_abba is sized for a pair sigma near 1.3 mV, which leaves room for a 3 sigma comparator offset near 5 mV (section 3).
+     - g = 1/5 gives 10 mV. The comparator input pair ccpair_n_w32_l1_f8_abba has a pair sigma of 1.46 mV at tt, 4.4 mV at 3 sigma before the latch adds its share (datasheet section 1.3).
      - comp_offset at three corners, and the code-test yield over 40 mismatch samples outside CI
      - open
    * - R4
@@ -77,7 +77,7 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - The settling term with the real gm costs 20 dB
      - Eq. 5 with gm = 62 uS (pfet lvt at 4 uA, ss_hot), Cs1 = 1 pF and an 8 uA slew current gives 57 dB.
      - margin on sndr
-     - OTA 1 tail of 16 uA (gm about 88 uS, 83 dB). The OTA input pair variant ccpair_p_w32_l0p5_f8_abba is sized for that gm (section 3).
+     - OTA 1 tail of 16 uA (gm about 88 uS, 83 dB). The OTA input pair ccpair_p_w48_l0p35_f8_abba gives 126 uS per device at 8 uA and ss_hot (datasheet section 1.2).
      - the sizing script prints Eq. 5 with gm and slew current from ota_settle
      - open
    * - R10
@@ -98,7 +98,7 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - Input switches at mid-rail are weak when cold
      - A 2/0.35 gate at 0.6 V is 17 kOhm at tt and 210 kOhm at ss and -40 C, so a 10 ns time constant on 1 pF needs 40 um to 90 um per device.
      - margin at the crossing
-     - The input sampling switch variant is sized at the ss, -40 C, 1.14 V crossing (section 3).
+     - The input sampling switch tgate_wn112_wp112_l0p35_f14 is sized at the ss, -40 C, 1.14 V crossing, at most 8.64 kOhm there and 8.97 ns on 1 pF (datasheet section 1.1).
      - switch resistance run at the crossing, recorded in the datasheet
      - open
 
@@ -118,7 +118,7 @@ A second reading of the plan and the specification found the four cases below. E
      - Pending key
    * - S1
      - Reset leaves an offset-dependent charge on the integrators
-     - During RST the OTA runs open loop against the reset switches. With 1 mV of offset, a first-stage gain near 30 and gm2 = 300 uS each output drives about 4.5 uA into its switch, so even 1 kOhm leaves 9 mV on Cf2 against a 10 mV narrowest decision. dc_codes runs without mismatch and would not see it.
+     - During RST the OTA runs open loop against the reset switches. With 1 mV of offset, a first-stage gain near 30 and gm2 = 300 uS each output drives about 4.5 uA into its switch, so even 1 kOhm leaves 9 mV on Cf2 against a 10 mV narrowest decision. dc_codes runs without mismatch and would not see it. The small switch tgate_wn2_wp2_l0p35_f1 is 17.1 kOhm at 0.6 V and tt (datasheet section 1.1), so 4.5 uA would leave about 77 mV.
      - Both OTA output branches are off while RST is high, so that only VCM sets the output plates. sdm_codes runs on the schematic with OTA mismatch before the layout starts.
      - plan:case:reset_offset
    * - S2
@@ -140,4 +140,4 @@ A second reading of the plan and the specification found the four cases below. E
 3. Sizing of the first primitives
 ---------------------------------
 
-The first variants were sized with R3, R9 and R12 in mind. The figures below come from the characterisation decks in benches/char, run as named. None of these runs closes a finding, because each finding is covered only by the bench of the finished block.
+The first variants were sized with R3, R9 and R12 in mind, from the characterisation decks whose figures stand in section 1 of the datasheet. The input sampling switch needs 112 um per device rather than the 40 um to 90 um first estimated. The OTA input pair gives more gm than the 88 uS assumed, and its length is kept at 0.35 um for the headroom of the tail source at the crossing. The comparator pair needs 32 um by 1 um per side, four times the area first drawn, because the kit's mismatch models give about 7.6 mV um for sigma x sqrt(WL). None of these runs closes a finding, because each finding is covered only by the bench of the finished block.

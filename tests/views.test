@@ -18,18 +18,18 @@ test views-4 {a size changed in the table but not in the views fails} -setup {
     set text [read $fd]
     close $fd
     set fd [open $table w]
-    puts -nonewline $fd [string map {{wn 1  wp 1 } {wn 2  wp 1 }} $text]
+    puts -nonewline $fd [string map {{wn 2   wp 2 } {wn 3   wp 2 }} $text]
     close $fd
 } -body {
     list [catch {exec tclsh [file join $copy cells views.tcl] --check} output] \
-        [regexp {tgate_wn2_wp1_l0p35_f1.sch: missing} $output] \
-        [regexp {tgate_wn1_wp1_l0p35_f1.sch: no such variant} $output]
+        [regexp {tgate_wn3_wp2_l0p35_f1.sch: missing} $output] \
+        [regexp {tgate_wn2_wp2_l0p35_f1.sch: no such variant} $output]
 } -cleanup {
     removeDirectory views_copy
 } -result {1 1 1}
 
 test views-2 {the port order of a pair} -body {
-    exec tclsh [file join $root cells views.tcl] --ports ccpair_p_w32_l0p5_f8_abba
+    exec tclsh [file join $root cells views.tcl] --ports ccpair_p_w48_l0p35_f8_abba
 } -result {DA DB GA GB S VDD}
 
 test views-3 {an unknown variant has no ports} -body {

@@ -24,10 +24,10 @@ set temps    = ( 27   85     -40      -40     )
 set supplies = ( 1.2  1.2    1.14     1.2     )
 let conditions = 4
 
-set wn       = ( 24 32 40 48 64 24 32 96 112 128 64  1 )
-set wp       = ( 24 32 40 48 64 48 64 96 112 128 128 1 )
-set fingers  = ( 8  8  8  8  8  8  8  12 14  16  16  1 )
-let sizes    = 12
+set wn       = ( 24 32 40 48 64 24 32 96 112 128 64  1 2 )
+set wp       = ( 24 32 40 48 64 48 64 96 112 128 128 1 2 )
+set fingers  = ( 8  8  8  8  8  8  8  12 14  16  16  1 1 )
+let sizes    = 13
 
 let step     = 1m
 
@@ -68,6 +68,13 @@ while c <= conditions
       circbyline vb$&k b$&k in dc -$&step
       let k = k + 1
     end
+
+* Settling of the two chosen switches onto their loads
+    circbyline vstep s 0 pulse(0.59 0.61 10n 0.1n 0.1n 1 2)
+    circbyline xs1 s o1 vdd 0 tgate wn=112 wp=112 nf=14
+    circbyline cs1 o1 0 1p
+    circbyline xs2 s o2 vdd 0 tgate wn=2 wp=2 nf=1
+    circbyline cs2 o2 0 100f
     circbyline .end
   end
 
@@ -91,6 +98,20 @@ while c <= conditions
     echo "ron_mid_kohm.{$name}.{$size} = $&mid"
     let k = k + 1
   end
+
+* ============================================================================
+* Time constant of the chosen switches
+* ============================================================================
+
+* A 20 mV step at 0.6 V is small enough that the switch stays linear, so the
+* time to 63 % is the time constant and a second measure of Ron.
+  tran 0.05n 400n
+  meas tran cross1 when v(o1) = 0.602642 rise = 1
+  meas tran cross2 when v(o2) = 0.602642 rise = 1
+  let tau1 = (cross1 - 10n) / 1n
+  let tau2 = (cross2 - 10n) / 1n
+  echo "tau_ns.{$name}.n112p112f14_1pf = $&tau1"
+  echo "tau_ns.{$name}.n2p2f1_100ff = $&tau2"
 
 * ============================================================================
 * Terminal capacitance at tt

@@ -1,0 +1,128 @@
+pfet_gm
+* ----------------------------------------------------------------------------
+* pfet_gm.sp : OTA input pair device, gm, capacitance and noise
+* ----------------------------------------------------------------------------
+
+* The netlist is built with circbyline so that the model corner can change
+* inside one run. The kit path is set with setcs and passed in quotes
+* because ngspice folds control lines to lower case (sky130A).
+
+.control
+set num_threads=1
+setcs kit = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+
+* ============================================================================
+* Conditions and sizes
+* ============================================================================
+
+* Each reload costs more than the one before it, so conditions that share a
+* corner follow one another and only temperature and supply change between.
+set names    = ( tt   ss_hot crossing ff_cold )
+set corners  = ( tt   ss     ss       ff      )
+set reload   = ( 1    1      0        1       )
+set temps    = ( 27   85     -40      -40     )
+set supplies = ( 1.2  1.2    1.14     1.2     )
+let conditions = 4
+
+set widths   = ( 16 24 32 48 64 )
+set lengths  = ( 0.35 0.5 1.0 )
+set ltags    = ( l0p35 l0p5 l1 )
+let nwidths  = 5
+let nlengths = 3
+let fingers  = 8
+
+* Bias per device
+let bias     = 8u
+let gate     = 0.3
+let drain    = 0.4
+
+let c = 1
+while c <= conditions
+  set name = $names[$&c]
+
+* ============================================================================
+* Netlist
+* ============================================================================
+
+* Every device has its own source node fed by an ideal current source, and
+* the shared gate and drain sources are noiseless, so each source node
+* carries the noise of its own device only.
+  if $reload[$&c] = 1
+    if c > 1
+      remcirc
+    end
+    circbyline * pfet_gm $corners[$&c]
+    circbyline .lib \"$kit\" $corners[$&c]
+    circbyline vdd vdd 0 1.2
+    circbyline vg  g   0 dc $&gate ac 1
+    circbyline vd  d   0 $&drain
+    let li = 1
+    while li <= nlengths
+      let wi = 1
+      while wi <= nwidths
+        set tag = w$widths[$&wi]_$ltags[$&li]
+        circbyline ib_$tag vdd s_$tag dc $&bias
+        circbyline xm_$tag d g s_$tag vdd sky130_fd_pr__pfet_01v8_lvt w=$widths[$&wi] l=$lengths[$&li] nf=$&fingers
+        let wi = wi + 1
+      end
+      let li = li + 1
+    end
+    circbyline .end
+  end
+
+  option temp = $temps[$&c]
+  alter vdd dc = $supplies[$&c]
+
+* ============================================================================
+* Operating point
+* ============================================================================
+
+  op
+  let li = 1
+  while li <= nlengths
+    let wi = 1
+    while wi <= nwidths
+      set tag = w$widths[$&wi]_$ltags[$&li]
+      let gm   = @m.xm_{$tag}.msky130_fd_pr__pfet_01v8_lvt[gm]
+      let gm_us = gm / 1u
+      let gm_id = gm / bias
+      let vsg  = v(s_$tag) - gate
+      let cgg  = @m.xm_{$tag}.msky130_fd_pr__pfet_01v8_lvt[cgg] / 1f
+      echo "gm_us.{$name}.{$tag} = $&gm_us"
+      echo "gm_over_id.{$name}.{$tag} = $&gm_id"
+      echo "vsg.{$name}.{$tag} = $&vsg"
+      echo "cgg_ff.{$name}.{$tag} = $&cgg"
+      let wi = wi + 1
+    end
+    let li = li + 1
+  end
+
+* ============================================================================
+* Input-referred noise, 10 Hz to 20 kHz
+* ============================================================================
+
+* Output noise at the source node is divided by the gain from vg to that
+* node, which gives the drain current noise over gm.
+  let li = 1
+  while li <= nlengths
+    let wi = 1
+    while wi <= nwidths
+      set tag = w$widths[$&wi]_$ltags[$&li]
+      noise v(s_$tag) vg dec 20 10 20k
+      let total = inoise_total / 1u
+      echo "vn_in_uvrms.{$name}.{$tag} = $&total"
+      setplot previous
+      let spot = vecmax((abs(frequency - 1k) lt 1) * inoise_spectrum) / 1n
+      echo "vn_1khz_nv_rthz.{$name}.{$tag} = $&spot"
+      let wi = wi + 1
+    end
+    let li = li + 1
+  end
+
+  let c = c + 1
+end
+
+quit
+.endc
+
+.end

@@ -1,0 +1,229 @@
+enamel-kit datasheet
+====================
+
+1. Primitives
+-------------
+
+Each primitive is drawn by a Magic Tcl generator inside its own closed guard ring, and each size used by a block is a named variant with its own xschem schematic and symbol. All devices are nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um.
+
+The variants drawn so far are listed below, with the area that sign-off reports for each outline.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 16 20
+
+   * - Variant
+     - Use
+     - Area (um2)
+     - Ports
+   * - tgate_wn112_wp112_l0p35_f14
+     - input sampling switch
+     - 275.5
+     - A B EN ENB VDD VSS
+   * - tgate_wn2_wp2_l0p35_f1
+     - CMFB and reset switch
+     - 40.0
+     - A B EN ENB VDD VSS
+   * - ccpair_p_w48_l0p35_f8_abba
+     - OTA input pair
+     - 153.6
+     - DA DB GA GB S VDD
+   * - ccpair_n_w32_l1_f8_abba
+     - comparator input pair
+     - 213.6
+     - DA DB GA GB S VSS
+
+The widths are totals per device (tgate) or per side of the pair (ccpair), and f is the number of fingers. In a pair the two ends carry one dummy finger each with its gate tied to the rail.
+
+The figures in this section come from the characterisation decks in benches/char, run from build/char with ngspice-45 (for example ``ngspice -b ../../benches/char/tgate_ron.sp``) on 2026-12-23 against the schematic devices with drawn junction areas. They size the primitives only. The blocks that use them are judged by their own benches.
+
+The conditions of the decks are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Name
+     - Models
+     - Temperature (C)
+     - VDD (V)
+   * - tt
+     - tt
+     - 27
+     - 1.2
+   * - ss_hot
+     - ss
+     - 85
+     - 1.2
+   * - crossing
+     - ss
+     - -40
+     - 1.14
+   * - ff_cold
+     - ff
+     - -40
+     - 1.2
+
+1.1 Transmission-gate switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input sampling switch must charge Cs1 = 1 pF with a time constant of at most 10 ns everywhere, so that a phase of about 94 ns settles to better than 80 dB. Mid-rail is the weak point, because at the crossing neither device has much gate drive there. The table gives the largest on-resistance over inputs from 0.3 V to 0.9 V (tgate_ron.sp, a 1 mV DC step across each gate).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Wn / Wp (um), fingers
+     - tt (kOhm)
+     - ss_hot (kOhm)
+     - crossing (kOhm)
+     - ff_cold (kOhm)
+     - input at crossing peak (V)
+     - terminal C at tt (fF)
+   * - 48 / 48, 8
+     - 0.71
+     - 0.77
+     - 20.4
+     - 0.75
+     - 0.59
+     - 247
+   * - 64 / 128, 16
+     - 0.32
+     - 0.35
+     - 9.99
+     - 0.34
+     - 0.59
+     - 464
+   * - 96 / 96, 12
+     - 0.35
+     - 0.38
+     - 10.1
+     - 0.38
+     - 0.59
+     - 492
+   * - 112 / 112, 14
+     - 0.30
+     - 0.33
+     - 8.64
+     - 0.32
+     - 0.59
+     - 573
+   * - 128 / 128, 16
+     - 0.27
+     - 0.29
+     - 7.56
+     - 0.28
+     - 0.59
+     - 654
+   * - 2 / 2, 1
+     - 17.5
+     - 19.6
+     - 412
+     - 17.3
+     - 0.59
+     - 12.3
+
+At the crossing the resistance rises by a factor of about 29 over tt, so the 40 um to 90 um per device first estimated is not enough. Equal widths of 96 um reach 10.1 kOhm, just over the target, and 112 um per device is the chosen size with 14 % margin. A wider nfet does not help, since for the same total width 64 / 128 and 96 / 96 are equal at the crossing.
+
+As a second measure, the same deck steps each chosen switch by 20 mV at 0.6 V into its load and times the rise to 63 %. At the crossing, tgate_wn112_wp112_l0p35_f14 on 1 pF gives 8.97 ns against 8.28 ns from the DC resistance at 0.6 V times 1 pF, and tgate_wn2_wp2_l0p35_f1 on 100 fF gives 30.1 ns against 32.7 ns. The remaining differences come from the switch's own terminal capacitance and from the resistance changing across the step.
+
+The small switch serves the CMFB capacitors (units near 80 fF) and the reset paths. Its 17.1 kOhm at 0.6 V and tt matters for the reset case of section 2 of the design review: any current that an OTA pushes into it during reset appears as a voltage on Cf2.
+
+1.2 OTA input pair
+~~~~~~~~~~~~~~~~~~
+
+OTA 1 runs 8 uA in each input device, and the settling term of the noise budget needs a gm of at least 88 uS at ss_hot. The input common mode VCMI is about 0.3 V, so the source of the pair sits at VCMI plus VSG, and whatever remains below VDD is the headroom of the tail source. The table gives one pfet at 8 uA with its drain at 0.4 V and its body at VDD (pfet_gm.sp). Noise is input-referred and integrated from 10 Hz to 20 kHz, flicker included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 19 19
+
+   * - W / L (um)
+     - gm at ss_hot (uS)
+     - gm/ID at ss_hot (1/V)
+     - VSG at crossing (V)
+     - tail headroom at crossing (V)
+     - noise at ss_hot (uV rms)
+   * - 32 / 0.35
+     - 119.2
+     - 14.9
+     - 0.592
+     - 0.25
+     - 8.71
+   * - 48 / 0.35
+     - 126.2
+     - 15.8
+     - 0.573
+     - 0.27
+     - 7.14
+   * - 32 / 0.5
+     - 116.9
+     - 14.6
+     - 0.683
+     - 0.16
+     - 7.39
+   * - 64 / 0.5
+     - 127.8
+     - 16.0
+     - 0.653
+     - 0.19
+     - 5.39
+   * - 32 / 1
+     - 104.8
+     - 13.1
+     - 0.754
+     - 0.09
+     - 5.49
+
+Every size meets the gm target, and 88 uS from the first estimate is conservative. The longer devices lose the headroom that the tail source needs at the crossing (1.14 V - 0.3 V - VSG), so the pair is 48 / 0.35 um per side in eight fingers. Its gm is 126 uS at ss_hot, 135 uS at tt and 153 uS at the crossing, and its input capacitance is 35 fF per device at ss_hot.
+
+The noise of one device is 7.14 uV rms, so the pair adds 10.1 uV rms referred to the OTA input, against the 67 uV rms that a 70 dB SNDR at -6 dBFS allows for all noise in band. It is almost all flicker noise. As a hand check, a pure 1/f density of 83.5 nV/sqrt(Hz) at 1 kHz (the deck's spot figure at ss_hot) integrates from 10 Hz to 20 kHz to 83.5 nV x sqrt(1000 x ln 2000) = 7.3 uV rms, against 7.14 uV rms simulated. The loads and the rest of the OTA add to this, which the OTA's own noise run must show.
+
+1.3 Comparator input pair
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The code test leaves the comparator 10 mV at its narrowest decision, so its input pair is sized for a 3 sigma offset well under that. The table gives the spread of the gate-voltage difference of two diode-connected nfets at 10 uA each, from 200 pairs in the _mm model corners with the seed fixed at 20261223 (nfet_offset.sp). With 200 pairs each sigma is known to about 5 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - W / L (um), fingers
+     - sigma at tt (mV)
+     - sigma at ss_hot (mV)
+     - mean at tt (mV)
+     - sigma x sqrt(WL) at tt (mV um)
+   * - 8 / 1, 4
+     - 2.69
+     - 2.70
+     - -0.35
+     - 7.6
+   * - 16 / 1, 4
+     - 1.90
+     - 1.83
+     - 0.06
+     - 7.6
+   * - 24 / 1, 8
+     - 1.56
+     - 1.46
+     - 0.05
+     - 7.7
+   * - 32 / 1, 8
+     - 1.46
+     - 1.38
+     - -0.08
+     - 8.3
+   * - 16 / 0.5, 4
+     - 2.66
+     - 2.77
+     - 0.19
+     - 7.5
+   * - 24 / 0.5, 8
+     - 2.32
+     - 2.18
+     - -0.04
+     - 8.0
+
+The product sigma x sqrt(WL) stays between 7.5 and 8.3 mV um, so the deck follows area scaling as a hand calculation expects. From the 8 / 1 pair it predicts 1.34 mV for 32 / 1, against 1.46 mV drawn from the samples. The comparator pair is 32 / 1 um per side in eight fingers, with a pair sigma of 1.46 mV at tt and 1.38 mV at ss_hot, or 4.4 mV at 3 sigma before the latch adds its share.
+
+Fingers of 1 um by 1 um cannot be simulated with mismatch. In the tt_mm corner their draws give a negative Dsub and Pclm, and ngspice stops on the BSIM4 parameter check. No variant uses that size.

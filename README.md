@@ -52,7 +52,7 @@ The conventions are the following.
 | supply pins | metal1 on the ring, VSS on a substrate ring, VDD on an n-well ring |
 | pin names | upper case, as in the port lists above |
 | rings | closed loops of tap, local interconnect and metal1, 0.34 um wide, crossed by signals on metal2 only |
-| variant names | family, then each parameter with its value, with p for the decimal point (tgate_wn48_wp48_l0p35_f8) |
+| variant names | family, then each parameter with its value, with p for the decimal point (tgate_wn112_wp112_l0p35_f14) |
 
 ## 5. Repository
 
@@ -62,6 +62,6 @@ The conventions are the following.
 | benches/ | ngspice benches and characterisation decks |
 | signoff/ | enamel.toml, the locked limits copy, pending |
 | tests/ | the project's own tests, tests/cases/ for inputs written here |
-| doc/ | design review |
+| doc/ | design review and datasheet |
 
 Built files (GDS, netlists, logs) go under build/ and are never committed.
