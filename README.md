@@ -13,6 +13,13 @@ Two commands cover the project. Both run from the repository root.
 
 `bash .ci/run` is what CI runs: it installs what a fresh machine lacks, runs both commands and prints signoff/pending.
 
+Run times were measured on a clean clone of main at bdf190a, with ../shared beside it, an empty HOME and the runs held to two cores (`taskset -c 0,1`) on the 8-core build machine, on 2026-12-23.
+
+| Run | Wall time |
+|---|---|
+| `bash .ci/run` | 6.3 s |
+| `make signoff` after `make clean` | 5.6 s |
+
 ## 2. Sign-off
 
 The project needs the `signoff` command of this machine (`signoff help`), which judges DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, and the specification rows on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, which is the normal state while the modulator is being built.
