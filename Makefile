@@ -9,7 +9,7 @@ VARIANTS := $(shell tclsh cells/views.tcl --names)
 SOURCES  := $(wildcard cells/*.tcl cells/*/*.tcl)
 VIEWS    := $(wildcard cells/*/*.sch cells/*/*.sym)
 
-.PHONY: all layouts netlists signoff test clean
+.PHONY: all layouts netlists signoff test sizing clean
 
 all: layouts netlists
 
@@ -40,6 +40,9 @@ signoff: layouts netlists
 
 test:
 	tclsh tests/all.tcl
+
+sizing:
+	tclsh sizing/sizing.tcl
 
 clean:
 	rm -rf build

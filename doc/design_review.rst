@@ -29,8 +29,8 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - With a1 = 0.5 a peak of 2.24 reference units swings 0.263 V to 0.937 V per side against a window of 0.25 V to 0.95 V, and a window 17 mV narrower dropped the model's SNDR under 70 dB.
      - little margin on sndr
      - a1 = 0.4 (Cf1 = 2.5 pF) and g = 1/5, which use 77 % and 72 % of the window
-     - the sizing script prints both swing margins, and ota_loop reports the gain at 0.25 V and 0.95 V
-     - open
+     - the sizing script prints both swing margins (81 mV and 98 mV per side, sizing report section 4), and ota_loop reports the gain at 0.25 V and 0.95 V
+     - swing covered by make sizing, ota_loop open
    * - R3
      - The code test left the comparator 6.25 mV at its narrowest decision
      - With g = 1/8 the first decision in the bins next to zero is g x 0.6 V / 12. A comparator that only meets the 20 mV row (sigma 6.7 mV) exceeds that on 35 % of dies.
@@ -78,14 +78,14 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - Eq. 5 with gm = 62 uS (pfet lvt at 4 uA, ss_hot), Cs1 = 1 pF and an 8 uA slew current gives 57 dB.
      - margin on sndr
      - OTA 1 tail of 16 uA (gm about 88 uS, 83 dB). The OTA input pair ccpair_p_w48_l0p35_f8_abba gives 126 uS per device at 8 uA and ss_hot (datasheet section 1.2).
-     - the sizing script prints Eq. 5 with gm and slew current from ota_settle
-     - open
+     - the sizing script prints Eq. 5 with gm and slew current as inputs (sizing report section 3), first estimates until ota_settle gives its own
+     - Eq. 5 covered by make sizing, ota_settle open
    * - R10
      - Quantisation noise was overstated
      - The loop model gives 84.9 dB in band at -6 dBFS (82.9 dB at N = 4096), not 88 dB.
      - minor
      - budget total restated as about 79 dB
-     - behavioural model and sizing script
+     - behavioural model and sizing script (the script takes the model's figure as an input)
      - open
    * - R11
      - MIM area about twice the estimate

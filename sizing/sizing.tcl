@@ -1,0 +1,440 @@
+# ----------------------------------------------------------------------------
+# sizing.tcl : noise budget against OSR, capacitor and OTA picks
+# ----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here budget.tcl]
+
+# ============================================================================
+# Inputs
+# ============================================================================
+
+# Values of Table 1 of the comparison paper. The paper gives no temperature,
+# so 300 K is assumed.
+set paper {
+    bits     1
+    order    2
+    vpp      1.0
+    f0       25e3
+    jitter   50e-12
+    gm       5e-3
+    cs       1e-12
+    cf       4e-12
+    isr      0.3e-3
+    kelvin   300.0
+}
+
+# Design inputs. Peaks, quantisation SNR and gm are the first estimates until
+# the behavioural model and the OTA benches give their own.
+set defaults {
+    limits       signoff/enamel.limits.toml
+    vrefp        0.9
+    vrefn        0.3
+    vcm          0.6
+    f0           20e3
+    fs           5.12e6
+    temperature  85
+    jitter       50e-12
+    quant-snr    84.9
+    quant-m      128
+    flicker      10.1e-6
+    gm           88e-6
+    isr          16e-6
+    gm-over-id   15.8
+    a1           0.4
+    g            0.2
+    u1-peak      2.24
+    u2-peak      4.2
+    window-low   0.25
+    window-high  0.95
+    unit         80e-15
+    unit-area    85.8
+    margin       8
+    cs-max       4e-12
+}
+
+proc usage {} {
+    global defaults
+    set text "usage: tclsh sizing/sizing.tcl \[--paper|--design\] \[--name value ...\]\n"
+    foreach {name value} $defaults {
+        append text [format "  --%-12s %s\n" $name $value]
+    }
+    return $text
+}
+
+proc parse {arguments} {
+    global defaults
+    set options $defaults
+    dict set options runs {paper design}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments flag]
+        switch -- $flag {
+            --paper  { dict set options runs paper; continue }
+            --design { dict set options runs design; continue }
+            --help   { puts -nonewline [usage]; exit 0 }
+        }
+        set name [string range $flag 2 end]
+        if {![string match --* $flag] || ![dict exists $defaults $name]} {
+            error "unknown argument '$flag'"
+        }
+        if {![llength $arguments]} {
+            error "$flag: missing value"
+        }
+        set arguments [lassign $arguments value]
+        dict set options $name $value
+    }
+
+    # Checks on every design input
+    foreach name {vrefp vrefn vcm f0 fs jitter quant-m flicker gm isr gm-over-id
+                  u1-peak u2-peak unit unit-area cs-max window-high} {
+        dict set options $name [budget::positive $name [dict get $options $name]]
+    }
+    foreach name {quant-snr window-low margin} {
+        dict set options $name [budget::number $name [dict get $options $name]]
+    }
+    foreach name {a1 g} {
+        dict set options $name [budget::fraction $name [dict get $options $name]]
+    }
+    dict set options kelvin [budget::kelvin [dict get $options temperature]]
+    if {[dict get $options margin] < 0} {
+        error "margin: [dict get $options margin] dB must be at least 0"
+    }
+    if {[dict get $options vrefp] <= [dict get $options vrefn]} {
+        error "vrefp: [dict get $options vrefp] V must be above vrefn"
+    }
+    if {[dict get $options window-low] < 0} {
+        error "window-low: [dict get $options window-low] V must be at least 0"
+    }
+    return $options
+}
+
+# Minimum of one [[spec]] row of the limits file
+proc limit {path row} {
+    if {[catch {open $path} fd]} {
+        error "limits: cannot read $path"
+    }
+    set text [read $fd]
+    close $fd
+    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+        if {![regexp -line {^\s*name\s*=\s*"([^"]*)"} $block -> name] || $name ne $row} {
+            continue
+        }
+        if {![regexp -line {^\s*min\s*=\s*([^\s#]+)\s*(#.*)?$} $block -> value]} {
+            error "limits: row $row has no min"
+        }
+        return [budget::number "limits: $row min" $value]
+    }
+    error "limits: no row $row in $path"
+}
+
+proc line {format args} {
+    puts [format $format {*}$args]
+}
+
+proc rule {title} {
+    puts ""
+    puts $title
+    puts [string repeat - [string length $title]]
+}
+
+# ============================================================================
+# First run, the paper's own values
+# ============================================================================
+
+proc paper_terms {m} {
+    global paper
+    dict with paper {}
+    return [list \
+        [budget::db [budget::quantisation $vpp $order $m]] \
+        [budget::db [budget::thermal $kelvin $cs $m]] \
+        [budget::settling_db $isr $gm $cs $cf $vpp $f0 $m] \
+        [budget::db [budget::jitter $vpp $f0 $jitter $m]]]
+}
+
+proc power_sum {levels} {
+    set sum 0.0
+    foreach level $levels {
+        set sum [expr {$sum + pow(10, $level / 10.0)}]
+    }
+    return [budget::db $sum]
+}
+
+proc paper_margin {requirement logm} {
+    return [expr {$requirement - [power_sum [paper_terms [expr {pow(2, $logm)}]]]}]
+}
+
+proc paper_run {} {
+    global paper
+    dict with paper {}
+    set octaves {}
+    for {set m 16} {$m <= 8192} {set m [expr {2 * $m}]} {
+        lappend octaves $m
+    }
+
+    rule "Run 1: Table 1 of the comparison paper, noise power in dB re 1 V2"
+    line "%6s %10s %9s %9s %9s %9s %9s  %s" M "fs (MHz)" quant thermal settling jitter total largest
+    set names {quantisation thermal settling jitter}
+    set thermal_first ""
+    set thermal_last ""
+    foreach m $octaves {
+        set terms [paper_terms $m]
+        set largest [lindex $names [lsearch -real $terms [tcl::mathfunc::max {*}$terms]]]
+        if {$largest eq "thermal"} {
+            if {$thermal_first eq ""} {set thermal_first $m}
+            set thermal_last $m
+        }
+        set row [list $m [expr {2 * $f0 * $m / 1e6}] {*}$terms [power_sum $terms] $largest]
+        line "%6d %10.2f %9.1f %9.1f %9.1f %9.1f %9.1f  %s" {*}$row
+    }
+
+    # Edges of the -89 dB range, between octaves, on a log scale of M
+    set requirement -89.0
+    set meets [lmap m $octaves {expr {[paper_margin $requirement [expr {log($m) / log(2)}]] >= 0 ? $m : [continue]}}]
+    set lowest [budget::least $meets {apply {{m} {return 1}}}]
+    set highest [budget::greatest $meets {apply {{m} {return 1}}}]
+    set lower [expr {pow(2, [budget::bisect [list paper_margin $requirement] 4 [expr {log($lowest) / log(2)}]])}]
+    set upper [expr {pow(2, [budget::bisect [list paper_margin $requirement] [expr {log($highest) / log(2)}] 16])}]
+
+    set crossing [budget::bisect {apply {{logm} {
+        lassign [paper_terms [expr {pow(2, $logm)}]] quant thermal
+        expr {$thermal - $quant}
+    }}} 4 13]
+
+    rule "Run 1 against the paper's statements"
+    line "%-52s %s" "thermal noise largest, octaves of M" "$thermal_first to $thermal_last"
+    line "%-52s %.1f" "quantisation equals thermal noise at M" [expr {pow(2, $crossing)}]
+    line "%-52s %.1f to %.1f" "total at or under -89 dB for M from" $lower $upper
+    line "%-52s %.1f dB" "Eq. 1 at M = 256" [budget::snr_ideal $bits $order 256]
+    line "%-52s %.1f dB" "Eq. 1 at M = 256 at the -9 dB input" [expr {[budget::snr_ideal $bits $order 256] - 9}]
+    line "%-52s %.1f dB" "total at M = 256 against a full-scale sine" \
+        [expr {[budget::db [expr {$vpp * $vpp / 8.0}]] - [power_sum [paper_terms 256]]}]
+    line "%-52s %s" "paper, Fig. 6" "thermal noise dominant for 128 < M < 256"
+    line "%-52s %s" "paper, section 4" "-89 dB met for M from 64 to 362"
+    line "%-52s %s" "paper, Fig. 5" "101 dB behavioural SNR at M = 256"
+}
+
+# ============================================================================
+# Second run, this design
+# ============================================================================
+
+# Every noise term of the design at M and Cs1, as SNR in dB at -6 dBFS
+proc design_terms {options m cs} {
+    dict with options {}
+    set vpp [expr {2 * ($vrefp - $vrefn)}]
+    set signal [budget::db [expr {pow(($vrefp - $vrefn) / 2.0, 2) / 2.0}]]
+    set cf [expr {$cs / $a1}]
+    set cf2 [expr {[budget::whole_units [list [expr {$g / $a1}] $g] 1000] * $unit}]
+
+    # Quantisation from the loop model at quant-m, scaled as Eq. 3 with M
+    set second [expr {
+        [budget::second_stage $kelvin [expr {$g / $a1 * $cf2}] [expr {1.0 / $a1}] $m]
+        + 2 * [budget::second_stage $kelvin [expr {$g * $cf2}] 1.0 $m]}]
+    return [dict create \
+        quantisation [expr {${quant-snr} + 50 * log10($m / ${quant-m})}] \
+        ktc          [expr {$signal - [budget::db [budget::thermal_differential $kelvin $cs $m]]}] \
+        second       [expr {$signal - [budget::db $second]}] \
+        jitter       [expr {$signal - [budget::db [budget::jitter $vpp $f0 $jitter $m]]}] \
+        settling     [expr {$signal - [budget::settling_differential_db $isr $gm $cs $cf $vpp $f0 $m]}] \
+        flicker      [expr {$signal - [budget::db [expr {$flicker * $flicker}]]}]]
+}
+
+proc design_snr {options m cs} {
+    set noise 0.0
+    foreach snr [dict values [design_terms $options $m $cs]] {
+        set noise [expr {$noise + pow(10, -$snr / 10.0)}]
+    }
+    return [expr {-[budget::db $noise]}]
+}
+
+proc meets {options target m cs} {
+    expr {[design_snr $options $m $cs] >= $target}
+}
+
+# Cs1 counts for which Cf1 = Cs1 / a1 is a whole number of units too
+proc cs_candidates {options} {
+    dict with options {}
+    set counts {}
+    for {set count 1} {$count * $unit <= ${cs-max} * (1 + 1e-9)} {incr count} {
+        set feedback [expr {$count / $a1}]
+        if {abs($feedback - round($feedback)) < 1e-9} {
+            lappend counts $count
+        }
+    }
+    if {![llength $counts]} {
+        error "no Cs1 up to ${cs-max} F gives a whole number of units in Cs1 and Cf1"
+    }
+    return $counts
+}
+
+proc pick_cs {options target m} {
+    set unit [dict get $options unit]
+    budget::least [cs_candidates $options] [list apply {{options target m unit count} {
+        meets $options $target $m [expr {$count * $unit}]
+    }} $options $target $m $unit]
+}
+
+proc best_cs {options m} {
+    set unit [dict get $options unit]
+    budget::best [cs_candidates $options] [list apply {{options m unit count} {
+        design_snr $options $m [expr {$count * $unit}]
+    }} $options $m $unit]
+}
+
+# Settling SNR of Eq. 5 at the given gm and slew current
+proc settling_snr {options m cs gm isr} {
+    dict set options gm $gm
+    dict set options isr $isr
+    return [dict get [design_terms $options $m $cs] settling]
+}
+
+proc design_run {options} {
+    dict with options {}
+    set binding [limit $limits sndr]
+    set stretch [limit $limits sndr_stretch]
+    set target [expr {$binding + $margin}]
+    set vref [expr {$vrefp - $vrefn}]
+
+    # The sampling rate fixes M
+    set m [expr {$fs / (2 * $f0)}]
+    if {abs($m - round($m)) > 1e-9} {
+        error "fs / (2 f0) = $m is not a whole number"
+    }
+    set m [expr {int(round($m))}]
+
+    set count [pick_cs $options $target $m]
+    if {$count eq ""} {
+        set best [best_cs $options $m]
+        error [format "no Cs1 up to %.2f pF reaches %.1f dB at M = %d; the best is %.2f dB at %.3f pF" \
+            [expr {${cs-max} / 1e-12}] $target $m [design_snr $options $m [expr {$best * $unit}]] \
+            [expr {$best * $unit / 1e-12}]]
+    }
+    set cs [expr {$count * $unit}]
+    set cf [expr {$cs / $a1}]
+    set terms [design_terms $options $m $cs]
+    set snr [design_snr $options $m $cs]
+    set units2 [budget::whole_units [list [expr {$g / $a1}] $g] 1000]
+
+    rule "Run 2: this design at [format %.0f $kelvin] K, SNR at -6 dBFS in dB, Cs1 = [format %.3f [expr {$cs / 1e-12}]] pF"
+    line "%-44s %s" "binding row, margin, target" "$binding dB + $margin dB = $target dB"
+    line "%6s %10s %9s %9s %9s %9s %9s %9s %9s" M "fs (MHz)" quant kT/C second jitter settling flicker total
+    set octaves {}
+    for {set octave 16} {$octave <= 8192} {set octave [expr {2 * $octave}]} {
+        lappend octaves $octave
+        set row [list $octave [expr {2 * $f0 * $octave / 1e6}]]
+        set each [design_terms $options $octave $cs]
+        foreach name {quantisation ktc second jitter settling flicker} {
+            lappend row [dict get $each $name]
+        }
+        lappend row [design_snr $options $octave $cs]
+        line "%6d %10.2f %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f" {*}$row
+    }
+    set least_m [budget::least $octaves [list apply {{options target cs m} {
+        meets $options $target $m $cs
+    }} $options $target $cs]]
+    if {$least_m eq ""} {
+        set least_m none
+    }
+
+    rule "Run 2: picks"
+    line "%-44s %d (fs = %.2f MHz)" "M = fs / 2 f0" $m [expr {$fs / 1e6}]
+    line "%-44s %s" "least M in octaves that meets the target" $least_m
+    line "%-44s %d units, %.3f pF" "Cs1, the least that meets the target" $count [expr {$cs / 1e-12}]
+    line "%-44s %d units, %.3f pF" "Cf1 = Cs1 / a1" [expr {round($cf / $unit)}] [expr {$cf / 1e-12}]
+    foreach {name ratio} [list Cf2 1 "Cu2 = (g / a1) Cf2" [expr {$g / $a1}] "Cx2 = g Cf2" $g "Cd2 = g Cf2" $g] {
+        set units [expr {round($ratio * $units2)}]
+        line "%-44s %d units, %.3f pF" $name $units [expr {$units * $unit / 1e-12}]
+    }
+    line "%-44s %.1f dB, %.1f dB over the binding row" "total at -6 dBFS" $snr [expr {$snr - $binding}]
+    set signal [expr {pow($vref / 2.0, 2) / 2.0}]
+    foreach {name label} {quantisation "quantisation, loop model" ktc "kT/C, Eq. 4 doubled"
+                          second "second integrator" jitter "jitter, Eq. 6"
+                          settling "settling, Eq. 5 per half, times 4" flicker "OTA 1 flicker, input pair only"} {
+        line "%-44s %.2f uV rms" $label [expr {sqrt($signal * pow(10, -[dict get $terms $name] / 10.0)) / 1e-6}]
+    }
+
+    # OTA needs for the settling term, kept 10 dB under the target's noise
+    set allowance [expr {$target + 10}]
+    set gm_needed [budget::bisect [list apply {{options m cs isr allowance gm} {
+        expr {[settling_snr $options $m $cs $gm $isr] - $allowance}
+    }} $options $m $cs $isr $allowance] 1e-6 1e-2]
+    set knee [expr {$vref * $a1 * $gm / (1 + $a1)}]
+    rule "Run 2: OTA 1 for the settling term (at least $allowance dB)"
+    line "%-44s %.1f uS at I_SR = %.1f uA" "least gm" [expr {$gm_needed / 1e-6}] [expr {$isr / 1e-6}]
+    line "%-44s %.1f MHz" "gm / (2 pi Cs1) at that gm" [expr {$gm_needed / (2 * $budget::pi * $cs) / 1e6}]
+    line "%-44s %.1f MHz" "gm / (2 pi Cs1) at gm = [format %.0f [expr {$gm / 1e-6}]] uS" [expr {$gm / (2 * $budget::pi * $cs) / 1e6}]
+    if {[settling_snr $options $m $cs $gm $knee] < $allowance} {
+        line "%-44s %s" "least I_SR at gm = [format %.0f [expr {$gm / 1e-6}]] uS" "none up to [format %.1f [expr {$knee / 1e-6}]] uA"
+    } else {
+        set isr_needed [budget::bisect [list apply {{options m cs gm allowance isr} {
+            expr {[settling_snr $options $m $cs $gm $isr] - $allowance}
+        }} $options $m $cs $gm $allowance] 1e-9 $knee]
+        line "%-44s %.2f uA" "least I_SR at gm = [format %.0f [expr {$gm / 1e-6}]] uS" [expr {$isr_needed / 1e-6}]
+    }
+    line "%-44s %.1f uA" "I_SR where K_int is least" [expr {$knee / 1e-6}]
+
+    # Review finding R9, the settling term at given OTA figures
+    rule "Run 2: Eq. 5 at given OTA 1 figures (review finding R9)"
+    line "%10s %10s %12s" "gm (uS)" "I_SR (uA)" "SNR (dB)"
+    foreach {gm_case isr_case} [list 62e-6 8e-6 $gm $isr] {
+        line "%10.1f %10.1f %12.1f" [expr {$gm_case / 1e-6}] [expr {$isr_case / 1e-6}] \
+            [settling_snr $options $m $cs $gm_case $isr_case]
+    }
+
+    # Review finding R2, swing of both integrators per side
+    rule "Run 2: integrator swing per side (review finding R2)"
+    line "%-12s %8s %8s %10s %10s %8s %12s" integrator peak gain "low (V)" "high (V)" used "margin (mV)"
+    foreach {name peak gain} [list 1 ${u1-peak} $a1 2 ${u2-peak} $g] {
+        set swing [budget::swing $peak $gain $vref $vcm ${window-low} ${window-high}]
+        line "%-12s %8.2f %8.3f %10.3f %10.3f %7.0f%% %12.0f" $name $peak $gain \
+            [dict get $swing low] [dict get $swing high] [expr {100 * [dict get $swing used]}] \
+            [expr {1000 * [dict get $swing margin]}]
+    }
+
+    # Stretch row, with and without the margin
+    rule "Run 2: the $stretch dB stretch row at M = $m"
+    set area [expr {2 * ($count + round($cf / $unit)) * ${unit-area}}]
+    set tail [expr {2 * $gm / ${gm-over-id}}]
+    line "%-44s %.3f pF, OTA 1 tail %.1f uA, MIM %.0f um2" "binding pick" [expr {$cs / 1e-12}] [expr {$tail / 1e-6}] $area
+    foreach {label wanted} [list "stretch with margin" [expr {$stretch + $margin}] "stretch without margin" $stretch] {
+        set stretch_options $options
+        set count_stretch ""
+        set scale 1.0
+        # gm follows Cs1 so that Eq. 5 keeps its exponent
+        foreach candidate [cs_candidates $options] {
+            set scale [expr {$candidate * $unit / $cs}]
+            dict set stretch_options gm [expr {$gm * $scale}]
+            dict set stretch_options isr [expr {$isr * $scale}]
+            if {[meets $stretch_options $wanted $m [expr {$candidate * $unit}]]} {
+                set count_stretch $candidate
+                break
+            }
+        }
+        if {$count_stretch eq ""} {
+            line "%-44s %s" $label "no Cs1 up to [format %.2f [expr {${cs-max} / 1e-12}]] pF reaches [format %.1f $wanted] dB"
+            continue
+        }
+        set area_stretch [expr {2 * ($count_stretch + round($count_stretch / $a1)) * ${unit-area}}]
+        line "%-44s %.3f pF, OTA 1 tail %.1f uA, MIM %.0f um2" $label \
+            [expr {$count_stretch * $unit / 1e-12}] [expr {$scale * $tail / 1e-6}] $area_stretch
+    }
+    puts "The OTA 1 tail is 2 gm / (gm / ID), and MIM counts Cs1 and Cf1 of both halves at their pitch."
+}
+
+# ============================================================================
+# Main
+# ============================================================================
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        set options [parse $argv]
+        if {"paper" in [dict get $options runs]} {
+            paper_run
+        }
+        if {"design" in [dict get $options runs]} {
+            design_run $options
+        }
+    } message]} {
+        puts stderr "sizing: $message"
+        exit 1
+    }
+}

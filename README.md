@@ -10,6 +10,7 @@ Two commands cover the project. Both run from the repository root.
 |---|---|
 | `make signoff` | draws every layout with Magic, netlists every schematic with xschem, then runs `signoff run signoff/enamel.toml` |
 | `make test` | runs the project's own tests (tcltest) and ends with a line `N passed, N failed` |
+| `make sizing` | prints the noise budget against OSR and the capacitor picks (doc/sizing.rst) |
 
 `bash .ci/run` is what CI runs: it installs what a fresh machine lacks, runs both commands and prints signoff/pending.
 
@@ -69,6 +70,7 @@ The conventions are the following.
 | benches/ | ngspice benches and characterisation decks |
 | signoff/ | enamel.toml, the locked limits copy, pending |
 | tests/ | the project's own tests, tests/cases/ for inputs written here |
-| doc/ | design review and datasheet |
+| sizing/ | noise budget and capacitor sizing script |
+| doc/ | design review, datasheet and sizing report |
 
 Built files (GDS, netlists, logs) go under build/ and are never committed.
