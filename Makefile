@@ -9,7 +9,7 @@ VARIANTS := $(shell tclsh cells/views.tcl --names)
 SOURCES  := $(wildcard cells/*.tcl cells/*/*.tcl)
 VIEWS    := $(wildcard cells/*/*.sch cells/*/*.sym)
 
-.PHONY: all layouts netlists signoff test sizing clean
+.PHONY: all layouts netlists signoff test sizing model clean
 
 all: layouts netlists
 
@@ -43,6 +43,11 @@ test:
 
 sizing:
 	tclsh sizing/sizing.tcl
+
+model:
+	tclsh model/tables.tcl
+	tclsh model/codes.tcl
+	tclsh model/run.tcl
 
 clean:
 	rm -rf build

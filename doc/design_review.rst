@@ -29,22 +29,22 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - With a1 = 0.5 a peak of 2.24 reference units swings 0.263 V to 0.937 V per side against a window of 0.25 V to 0.95 V, and a window 17 mV narrower dropped the model's SNDR under 70 dB.
      - little margin on sndr
      - a1 = 0.4 (Cf1 = 2.5 pF) and g = 1/5, which use 77 % and 72 % of the window
-     - the sizing script prints both swing margins (81 mV and 98 mV per side, sizing report section 4), and ota_loop reports the gain at 0.25 V and 0.95 V
+     - make model prints the state peaks (model report section 4), the sizing script prints both swing margins (81 mV and 97 mV per side, sizing report section 4), and ota_loop reports the gain at 0.25 V and 0.95 V
      - swing covered by make sizing, ota_loop open
    * - R3
      - The code test left the comparator 6.25 mV at its narrowest decision
      - With g = 1/8 the first decision in the bins next to zero is g x 0.6 V / 12. A comparator that only meets the 20 mV row (sigma 6.7 mV) exceeds that on 35 % of dies.
      - margin on dc_codes
      - g = 1/5 gives 10 mV. The comparator input pair ccpair_n_w32_l1_f8_abba has a pair sigma of 1.46 mV at tt, 4.4 mV at 3 sigma before the latch adds its share (datasheet section 1.3).
-     - comp_offset at three corners, and the code-test yield over 40 mismatch samples outside CI
-     - open
+     - comp_offset at three corners, and the code-test yield over 40 mismatch samples outside CI. The code generator prints the least comparator input of every bin (10 mV next to zero, model report section 2).
+     - least decision covered by make model, comp_offset and the yield open
    * - R4
      - Reset followed by four clocks reads stale bits
      - b[k] is latched in phase 1 of clock k + 1 and DOUT registers it one edge later, so four edges give the reset-state decision and two or three code bits. RST cleared neither the SR latch nor the DOUT register.
      - blocks dc_codes
      - RST clears the latch and the register, the first decision is discarded and K + 2 edges are read.
-     - sdm_codes, and a model test of the DOUT latency
-     - open
+     - sdm_codes, and a model test of the DOUT latency (tests/codes.test, model report section 3)
+     - model test covered, sdm_codes open
    * - R5
      - Shorting Cf for reset moves the OTA inputs to 0.6 V
      - The summing nodes follow the 0.6 V output common mode, the PMOS pair then needs a source above 1.2 V at ss and -40 C, and the common mode recovers only by 2/3 a clock through the code test.
@@ -85,8 +85,8 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - The loop model gives 84.9 dB in band at -6 dBFS (82.9 dB at N = 4096), not 88 dB.
      - minor
      - budget total restated as about 79 dB
-     - behavioural model and sizing script (the script takes the model's figure as an input)
-     - open
+     - make model prints 85.1 dB at -6 dBFS against 94.2 dB from Eq. 1 (model report section 5), and make sizing takes it as an input
+     - covered
    * - R11
      - MIM area about twice the estimate
      - Per-unit metal3 bottom plates, rule capm.11 (1.34 um) and metal3 routing give a unit pitch of 7.8 um by 11 um, and about 230 units with dummies.
@@ -128,7 +128,7 @@ A second reading of the plan and the specification found the four cases below. E
      - plan:case:tone_hd3
    * - S3
      - Code and latency depend on the clock half in which RST falls
-     - If RST falls while CLK is high, the next phase 2 integrates with the DAC at none and the first rising edge latches b[1] instead of the reset state, so the user discards a code bit.
+     - If RST falls while CLK is high, the next phase 2 integrates with the DAC at none and the first rising edge latches b[1] instead of the reset state, so the user discards a code bit. The loop model shows the shift (1001 read as 0011 at x = 1/12) and that the hold removes it (model report section 3).
      - The internal reset is held until the first rising CLK edge after RST falls, so that both cases start with a full phase 1. sdm_codes releases RST in each clock half.
      - plan:case:reset_phase
    * - S4
@@ -141,3 +141,23 @@ A second reading of the plan and the specification found the four cases below. E
 ---------------------------------
 
 The first variants were sized with R3, R9 and R12 in mind, from the characterisation decks whose figures stand in section 1 of the datasheet. The input sampling switch needs 112 um per device rather than the 40 um to 90 um first estimated. The OTA input pair gives more gm than the 88 uS assumed, and its length is kept at 0.35 um for the headroom of the tail source at the crossing. The comparator pair needs 32 um by 1 um per side, four times the area first drawn, because the kit's mismatch models give about 7.6 mV um for sigma x sqrt(WL). None of these runs closes a finding, because each finding is covered only by the bench of the finished block.
+
+4. Findings of the project's own runs
+-------------------------------------
+
+The runs of this project found the case below, which no review had named. It is recorded here and stands in signoff/pending until the bench that it concerns is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 36 26 14
+
+   * - Id
+     - Case
+     - Why it holds
+     - Rule for the part
+     - Pending key
+   * - F1
+     - A rectangular window misreads the SNDR of a bitstream
+     - The quantisation error of a bitstream does not repeat in N clocks, so the step between the two ends of the record puts a flat floor into every bin. The loop model's bitstream read 39.70 dB instead of up to 81.60 dB at N = 2048, depending only on where the record starts (model report section 5).
+     - sdm_fft reads its record with a window that suppresses the step (Hann in benches/fft.py), with N large enough to keep the tone, its second and third harmonics and some noise bins apart in band.
+     - own:case:fft_window

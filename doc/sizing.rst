@@ -58,8 +58,8 @@ The budget at the chosen values is given below as noise referred to the input, a
      - SNR (dB)
    * - quantisation
      - loop model at M = 128, input
-     - 12.07
-     - 84.9
+     - 11.79
+     - 85.1
    * - kT/C of both phases
      - Eq. 4, doubled
      - 19.65
@@ -82,12 +82,12 @@ The budget at the chosen values is given below as noise referred to the input, a
      - 120.8
    * - total
      -
-     - 25.2
+     - 25.1
      - 78.5
 
 The single-ended equations are extended to the fully differential circuit as follows. Each half is the paper's circuit with half the differential swing. Errors that are equal and opposite in the two halves add in amplitude, so the settling term of one half, evaluated with a swing of 0.6 V peak to peak, is multiplied by 4. The kT/C noise of the two halves is uncorrelated and adds in power, so Eq. 4 is doubled. Quantisation and jitter are taken on the differential swing of 1.2 V peak to peak. Eq. 4 is used in its short form 4 kT / (M Cs), which holds the OTA's thermal noise.
 
-The quantisation term is the loop model's figure at -6 dBFS and M = 128, scaled with M as Eq. 3 (15 dB an octave) for other ratios. The flicker term is the input pair alone, integrated from 10 Hz to 20 kHz at ss_hot. The paper neglects 1/f noise (section 3.1), but this band reaches down to DC and OTA 1 has no chopping, so the term is kept. The OTA's own noise run replaces it once the OTA exists.
+The quantisation term is the loop model's figure at -6 dBFS and M = 128 (85.1 dB with a Hann window over 65,536 clocks, model report section 5), scaled with M as Eq. 3 (15 dB an octave) for other ratios. The flicker term is the input pair alone, integrated from 10 Hz to 20 kHz at ss_hot. The paper neglects 1/f noise (section 3.1), but this band reaches down to DC and OTA 1 has no chopping, so the term is kept. The OTA's own noise run replaces it once the OTA exists.
 
 A charge into the second integrator is first-order shaped on its way to the output, so its white kT/C noise keeps a share of pi^2 / (3 M^3) in band. Cx2 and Cd2 enter with the weight of the input, and Cu2, which samples u1 in volts, with a weight of 1 / a1.
 
@@ -136,7 +136,7 @@ The finding gave 57 dB and 83 dB for these two cases at Cs1 = 1 pF without showi
 4. Integrator swing
 -------------------
 
-Review finding R2 is checked against the OTA output window of 0.25 V to 0.95 V per side, with the state peaks of the loop model at -6 dBFS (|u1| = 2.24 and |u2| = 4.2 reference units) as inputs until the model of this project prints its own.
+Review finding R2 is checked against the OTA output window of 0.25 V to 0.95 V per side, with the largest state peaks that ``make model`` finds at -6 dBFS over 65,536 clocks (|u1| = 2.24 and |u2| = 4.21 reference units, model report section 4) as inputs.
 
 .. list-table::
    :header-rows: 1
@@ -157,17 +157,17 @@ Review finding R2 is checked against the OTA output window of 0.25 V to 0.95 V p
      - 77 %
      - 81
    * - 2
-     - 4.2
+     - 4.21
      - g = 0.2
-     - 0.348
-     - 0.852
+     - 0.347
+     - 0.853
      - 72 %
-     - 98
+     - 97
 
 5. The 80 dB stretch row
 ------------------------
 
-The stretch row of 80 dB is out of reach with the 8 dB margin, because the quantisation term alone stands at 84.9 dB. Without margin it needs Cs1 = 1.6 pF. To keep the settling exponent of Eq. 5, gm and the slew current scale with Cs1, so the OTA 1 tail doubles from 11.1 uA to 22.3 uA, and the MIM area of Cs1 and Cf1 of both halves grows from 6,006 um2 to 12,012 um2 at the unit pitch of 85.8 um2. A higher order or a multi-bit quantiser would be needed to carry the margin as well.
+The stretch row of 80 dB is out of reach with the 8 dB margin, because the quantisation term alone stands at 85.1 dB. Without margin it needs Cs1 = 1.6 pF. To keep the settling exponent of Eq. 5, gm and the slew current scale with Cs1, so the OTA 1 tail doubles from 11.1 uA to 22.3 uA, and the MIM area of Cs1 and Cf1 of both halves grows from 6,006 um2 to 12,012 um2 at the unit pitch of 85.8 um2. A higher order or a multi-bit quantiser would be needed to carry the margin as well.
 
 6. The paper's own values
 -------------------------
@@ -196,4 +196,4 @@ The first run evaluates Eqs. 1 and 3 to 6 with Table 1 of the paper (Vpp = 1 V, 
 
 The lower edge agrees once M is read in octaves, since 64 is the first octave that meets -89 dB (the total is -92.0 dB there). The upper edge and the settling region do not agree. With Table 1 the exponent of Eq. 5, gm / (2 f0 M Cs), is 100,000 / M, so at M = 362 the settling term is near -1230 dB. The stated edge of 362 would need an exponent about 20 times smaller. No constant is changed to close the gap, and the design run relies on the form as printed. Table 1 also gives Cf = 4 pF as an integrator gain of 2, while Cs / Cf is 0.25 and section 2 speaks of stage gains of 0.5. The run keeps Cf = 4 pF as printed.
 
-Eq. 1 and Eq. 3 agree with each other exactly, since Eq. 1 is Eq. 3 against a full-scale sine of Vpp / 2 amplitude. The 14.3 dB between Eq. 1 and the paper's behavioural 101 dB is a gap of the same kind as the 9.3 dB between Eq. 1 at M = 128 (94.2 dB at -6 dBFS) and the loop model figure of 84.9 dB, because Eq. 1 assumes an ideal noise transfer function with unit stage gains.
+Eq. 1 and Eq. 3 agree with each other exactly, since Eq. 1 is Eq. 3 against a full-scale sine of Vpp / 2 amplitude. The 14.3 dB between Eq. 1 and the paper's behavioural 101 dB is a gap of the same kind as the 9.1 dB between Eq. 1 at M = 128 (94.2 dB at -6 dBFS) and the loop model figure of 85.1 dB, because Eq. 1 assumes an ideal noise transfer function with unit stage gains.

@@ -24,8 +24,9 @@ set paper {
     kelvin   300.0
 }
 
-# Design inputs. Peaks, quantisation SNR and gm are the first estimates until
-# the behavioural model and the OTA benches give their own.
+# Design inputs. Peaks and quantisation SNR come from the loop model (make
+# model), gm, slew current and flicker noise are first estimates until the
+# OTA benches give their own.
 set defaults {
     limits       signoff/enamel.limits.toml
     vrefp        0.9
@@ -35,7 +36,7 @@ set defaults {
     fs           5.12e6
     temperature  85
     jitter       50e-12
-    quant-snr    84.9
+    quant-snr    85.1
     quant-m      128
     flicker      10.1e-6
     gm           88e-6
@@ -44,7 +45,7 @@ set defaults {
     a1           0.4
     g            0.2
     u1-peak      2.24
-    u2-peak      4.2
+    u2-peak      4.21
     window-low   0.25
     window-high  0.95
     unit         80e-15

@@ -217,9 +217,9 @@ test sizing-4 {kT/C at 0.8 pF and 358.15 K, sqrt(3.863e-10) V} -body {
     lindex [figure [sizing --design] "kT/C, Eq. 4 doubled"] 0
 } -match percent -result 19.65
 
-test sizing-5 {quantisation, 0.212 V rms at 84.9 dB} -body {
+test sizing-5 {quantisation, 0.212 V rms at 85.1 dB} -body {
     lindex [figure [sizing --design] "quantisation, loop model"] 0
-} -match percent -result 12.07
+} -match percent -result 11.79
 
 test sizing-6 {second integrator, 4.848e-13 + 3.879e-13 V2} -body {
     lindex [figure [sizing --design] "second integrator"] 0
@@ -333,7 +333,7 @@ test sizing-23 {window-low under 0 fails} -body {
 
 test sizing-24 {no Cs1 up to 0.5 pF meets the target} -body {
     sizing_status --design --cs-max 0.5e-12
-} -result {1 {sizing: no Cs1 up to 0.50 pF reaches 78.0 dB at M = 128; the best is 77.03 dB at 0.480 pF}}
+} -result {1 {sizing: no Cs1 up to 0.50 pF reaches 78.0 dB at M = 128; the best is 77.06 dB at 0.480 pF}}
 
 test sizing-25 {an fs that is no whole multiple of 2 f0 fails} -body {
     sizing_status --design --fs 5.13e6

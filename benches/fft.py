@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------------
+# fft.py : in-band SNDR, SNR, THD and tones of a bitstream
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+def fail(message):
+    sys.exit("fft: " + message)
+
+
+def read_samples(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        fail(f"{path}: cannot read ({error.strerror})")
+    except UnicodeDecodeError:
+        fail(f"{path}: not a text file")
+
+    values = []
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if text.startswith("#"):
+            continue
+        for word in text.split():
+            if not NUMBER.fullmatch(word):
+                fail(f"{path}:{number}: '{word}' is not a number")
+            values.append(float(word))
+    if not values:
+        fail(f"{path}: no samples")
+
+    # A 0/1 bitstream becomes -1/+1. A sampled output holding only 0 and 1
+    # would be mapped too, so such a file must be given as -1/+1.
+    samples = np.array(values)
+    if set(np.unique(samples)) == {0.0, 1.0}:
+        samples = 2 * samples - 1
+    return samples
+
+
+def decibel(numerator, denominator):
+    if denominator == 0:
+        return math.inf
+    if numerator == 0:
+        return -math.inf
+    return 10 * math.log10(numerator / denominator)
+
+
+# ============================================================================
+# Arguments
+# ============================================================================
+
+parser = argparse.ArgumentParser(
+    prog="fft.py",
+    description="In-band figures of a coherent tone, rectangular or Hann window.",
+    epilog="Harmonics 2 and 3 are folded about fs/2 and count as distortion "
+           "only in band. When neither falls in band, thd_db prints as "
+           "none_in_band.")
+parser.error = fail
+parser.add_argument("input", help="samples or bits (0/1, -1/+1), # starts a comment line")
+parser.add_argument("--fs",         type=float, required=True, help="sampling rate in Hz")
+parser.add_argument("--n",          type=int,   required=True, help="FFT points, a power of two from 2048")
+parser.add_argument("--bin",        type=int,   required=True, help="tone bin, odd, under the band edge")
+parser.add_argument("--band",       type=float, required=True, help="band edge in Hz, at most fs/2")
+parser.add_argument("--skip",       type=int,   default=64,    help="samples dropped after reset (64)")
+parser.add_argument("--full-scale", type=float, default=1.0,   help="amplitude of a 0 dBFS sine (1.0)")
+parser.add_argument("--window",     choices=["rect", "hann"], default="rect",
+                    help="rect (default), or hann with every tone taken as its bin and both neighbours")
+options = parser.parse_args()
+
+n = options.n
+if n < 2048 or n & (n - 1):
+    fail(f"--n {n} must be a power of two of at least 2048")
+if not options.fs > 0:
+    fail(f"--fs {options.fs:g} must be above 0")
+if not 0 < options.band <= options.fs / 2:
+    fail(f"--band {options.band:g} must be above 0 and at most fs/2 = {options.fs / 2:g}")
+
+# Forgive a rounding error of a billionth of a bin, so that a band edge that
+# falls on a bin in decimal keeps that bin.
+edge = math.floor(options.band * n / options.fs + 1e-9)
+tone = options.bin
+if tone < 1 or tone % 2 == 0:
+    fail(f"--bin {tone} must be odd and at least 1")
+if tone >= edge:
+    fail(f"--bin {tone} must be under the band edge bin {edge}")
+if options.window == "hann" and tone < 3:
+    fail(f"--bin {tone} must be at least 3 with a Hann window, clear of DC")
+if options.skip < 0:
+    fail(f"--skip {options.skip} must be 0 or above")
+if not options.full_scale > 0:
+    fail(f"--full-scale {options.full_scale:g} must be above 0")
+
+samples = read_samples(options.input)
+if len(samples) < options.skip + n:
+    fail(f"{options.input}: {len(samples)} samples, skip + N needs {options.skip + n}")
+
+# ============================================================================
+# Spectrum
+# ============================================================================
+
+# A rectangular window keeps a coherent tone in one bin. A Hann window
+# spreads it over the bin and both neighbours, and the power is scaled by
+# the window's energy so that the three bins of a tone sum to A^2 / 2.
+record = samples[options.skip:options.skip + n]
+if options.window == "hann":
+    shape = np.hanning(n + 1)[:n]
+    lobe = 1
+else:
+    shape = np.ones(n)
+    lobe = 0
+power = 2 * np.abs(np.fft.rfft(record * shape)) ** 2 / (n * np.sum(shape ** 2))
+power[0] /= 2
+power[n // 2] /= 2
+
+
+def spread(k):
+    return {j for j in range(k - lobe, k + lobe + 1) if 1 <= j <= edge}
+
+
+harmonics = []
+for order in (2, 3):
+    k = order * tone % n
+    k = min(k, n - k)
+    if 1 <= k <= edge:
+        harmonics.append(k)
+
+band = range(1, edge + 1)
+signal_bins = spread(tone)
+distortion_bins = set().union(*[spread(k) for k in harmonics]) - signal_bins
+signal = sum(power[k] for k in signal_bins)
+distortion = sum(power[k] for k in distortion_bins)
+noise = sum(power[k] for k in band if k not in signal_bins and k not in distortion_bins)
+if signal + distortion + noise == 0:
+    fail(f"{options.input}: no power in band")
+
+sine = options.full_scale ** 2 / 2
+# A tone is read over its bin and, with Hann, both neighbours
+def lobe_power(k, leave=frozenset()):
+    return sum(power[j] for j in spread(k) - leave)
+
+
+tones = max(lobe_power(k) for k in band)
+spurs = max(lobe_power(k, signal_bins) for k in band if k not in signal_bins)
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+thd = f"{decibel(distortion, signal):.2f}" if harmonics else "none_in_band"
+print(f"sndr_db = {decibel(signal, noise + distortion):.2f}")
+print(f"snr_db = {decibel(signal, noise):.2f}")
+print(f"thd_db = {thd}")
+print(f"tone_dbfs = {decibel(tones, sine):.2f}")
+print(f"spur_dbfs = {decibel(spurs, sine):.2f}")

@@ -11,6 +11,7 @@ Two commands cover the project. Both run from the repository root.
 | `make signoff` | draws every layout with Magic, netlists every schematic with xschem, then runs `signoff run signoff/enamel.toml` |
 | `make test` | runs the project's own tests (tcltest) and ends with a line `N passed, N failed` |
 | `make sizing` | prints the noise budget against OSR and the capacitor picks (doc/sizing.rst) |
+| `make model` | prints the published code tables, the DC-input codes and the loop model's state ranges and SNDR (doc/model.rst) |
 
 `bash .ci/run` is what CI runs: it installs what a fresh machine lacks, runs both commands and prints signoff/pending.
 
@@ -39,7 +40,8 @@ The flow needs the tools below on PATH, and the sky130A kit under `$PDK_ROOT` (d
 | xschem | schematics, symbols and netlists |
 | ngspice | benches and characterisation decks |
 | klayout | DRC (called by signoff) |
-| tclsh with tcltest | generators' checks and the test suite |
+| tclsh with tcltest | generators' checks, sizing, loop model and the test suite |
+| python3 with numpy | benches/fft.py |
 
 ## 4. Primitives
 
@@ -67,10 +69,11 @@ The conventions are the following.
 | Folder | Contents |
 |---|---|
 | cells/ | conventions, drawing helpers, one folder per primitive, the variants table |
-| benches/ | ngspice benches and characterisation decks |
+| benches/ | ngspice benches, characterisation decks, fft.py and the expected DC-input codes |
 | signoff/ | enamel.toml, the locked limits copy, pending |
-| tests/ | the project's own tests, tests/cases/ for inputs written here |
+| tests/ | the project's own tests, tests/cases/ for inputs written here, tests/fixtures/ for files copied from elsewhere |
 | sizing/ | noise budget and capacitor sizing script |
-| doc/ | design review, datasheet and sizing report |
+| model/ | behavioural loop model, code tables and DC-input codes |
+| doc/ | design review, datasheet, sizing report and loop model report |
 
 Built files (GDS, netlists, logs) go under build/ and are never committed.
