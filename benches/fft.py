@@ -25,15 +25,16 @@ def read_samples(path):
     except UnicodeDecodeError:
         fail(f"{path}: not a text file")
 
+    # One value a line, so that a file of time and value columns (ngspice
+    # wrdata) is refused instead of being read as one interleaved stream
     values = []
     for number, line in enumerate(lines, 1):
         text = line.strip()
-        if text.startswith("#"):
+        if not text or text.startswith("#"):
             continue
-        for word in text.split():
-            if not NUMBER.fullmatch(word):
-                fail(f"{path}:{number}: '{word}' is not a number")
-            values.append(float(word))
+        if not NUMBER.fullmatch(text):
+            fail(f"{path}:{number}: '{text}' is not one number")
+        values.append(float(text))
     if not values:
         fail(f"{path}: no samples")
 
@@ -64,7 +65,7 @@ parser = argparse.ArgumentParser(
            "only in band. When neither falls in band, thd_db prints as "
            "none_in_band.")
 parser.error = fail
-parser.add_argument("input", help="samples or bits (0/1, -1/+1), # starts a comment line")
+parser.add_argument("input", help="samples or bits (0/1, -1/+1), one a line, # starts a comment line")
 parser.add_argument("--fs",         type=float, required=True, help="sampling rate in Hz")
 parser.add_argument("--n",          type=int,   required=True, help="FFT points, a power of two from 2048")
 parser.add_argument("--bin",        type=int,   required=True, help="tone bin, odd, under the band edge")

@@ -67,7 +67,7 @@ The conditions of the decks are the following.
 1.1 Transmission-gate switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The input sampling switch must charge Cs1 = 1 pF with a time constant of at most 10 ns everywhere, so that a phase of about 94 ns settles to better than 80 dB. Mid-rail is the weak point, because at the crossing neither device has much gate drive there. The table gives the largest on-resistance over inputs from 0.3 V to 0.9 V (tgate_ron.sp, a 1 mV DC step across each gate).
+The input sampling switch must charge Cs1 with a time constant of at most 10 ns everywhere, so that a phase of about 94 ns settles to better than 80 dB. It was sized on 1 pF, the first estimate of Cs1, which leaves margin now that the sizing report sets Cs1 at 0.8 pF. Mid-rail is the weak point, because at the crossing neither device has much gate drive there. The table gives the largest on-resistance over inputs from 0.3 V to 0.9 V (tgate_ron.sp, a 1 mV DC step across each gate).
 
 .. list-table::
    :header-rows: 1

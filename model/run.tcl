@@ -15,16 +15,6 @@ set vref      0.6
 set vcm       0.6
 set window    {0.25 0.95}
 
-proc line {format args} {
-    puts [format $format {*}$args]
-}
-
-proc rule {title} {
-    puts ""
-    puts $title
-    puts [string repeat - [string length $title]]
-}
-
 # Sine with a whole number of cycles in n clocks, zero at clock start
 proc tone {bin n count start} {
     global amplitude
@@ -45,8 +35,8 @@ set a1 [model::double [dict get $settings a1]]
 set g [model::double [dict get $settings g]]
 set clocks 65536
 
-rule "State peaks at -6 dBFS over $clocks clocks, delaying form, a1 = $a1, g = $g"
-line "%-12s %-8s %10s %10s %10s %10s" "tone (kHz)" "phase" "|u1|" "|u2|" "used 1" "used 2"
+budget::rule "State peaks at -6 dBFS over $clocks clocks, delaying form, a1 = $a1, g = $g"
+budget::line "%-12s %-8s %10s %10s %10s %10s" "tone (kHz)" "phase" "|u1|" "|u2|" "used 1" "used 2"
 set peaks {0 0}
 foreach {bin start} {33 0 33 64 251 0 251 64} {
     set run [model::simulate $settings [tone $bin $clocks $clocks $start]]
@@ -55,12 +45,12 @@ foreach {bin start} {33 0 33 64 251 0 251 64} {
         set swing [budget::swing [dict get $run $name] $gain $vref $vcm {*}$window]
         lappend used [format %.0f%% [expr {100 * [dict get $swing used]}]]
     }
-    line "%-12.2f %-8s %10.3f %10.3f %10s %10s" [expr {$fs * $bin / $clocks / 1e3}] \
+    budget::line "%-12.2f %-8s %10.3f %10.3f %10s %10s" [expr {$fs * $bin / $clocks / 1e3}] \
         "clock $start" [dict get $run u1] [dict get $run u2] {*}$used
     set peaks [list [expr {max([lindex $peaks 0], [dict get $run u1])}] \
                     [expr {max([lindex $peaks 1], [dict get $run u2])}]]
 }
-line "%-12s %-8s %10.3f %10.3f" "largest" "" {*}$peaks
+budget::line "%-12s %-8s %10.3f %10.3f" "largest" "" {*}$peaks
 
 # ============================================================================
 # In-band SNDR against Eq. 1
@@ -75,8 +65,8 @@ set starts {64 65 66 67 68 69 70 71}
 # Each record is a coherent sine from clock 64, so a later start only moves
 # the phase of the tone
 
-rule "In-band SNDR at -6 dBFS, eight record starts from clock 64"
-line "%-8s %-6s %-6s %10s %10s %10s" N bin window least most "Eq. 1"
+budget::rule "In-band SNDR at -6 dBFS, eight record starts from clock 64"
+budget::line "%-8s %-6s %-6s %10s %10s %10s" N bin window least most "Eq. 1"
 foreach {n bin} {2048 1 2048 3 16384 9 65536 33} {
     set count [expr {[lindex $starts end] + $n}]
     set path [file join $scratch sine_$n\_$bin.txt]
@@ -93,7 +83,7 @@ foreach {n bin} {2048 1 2048 3 16384 9 65536 33} {
                 --bin $bin --band $band --skip $start --window $shape]
             lappend values [dict get [model::fft_figures $output] sndr_db]
         }
-        line "%-8d %-6d %-6s %10.2f %10.2f %10.2f" $n $bin $shape \
+        budget::line "%-8d %-6d %-6s %10.2f %10.2f %10.2f" $n $bin $shape \
             [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] $ideal
     }
 }

@@ -128,16 +128,6 @@ proc limit {path row} {
     error "limits: no row $row in $path"
 }
 
-proc line {format args} {
-    puts [format $format {*}$args]
-}
-
-proc rule {title} {
-    puts ""
-    puts $title
-    puts [string repeat - [string length $title]]
-}
-
 # ============================================================================
 # First run, the paper's own values
 # ============================================================================
@@ -172,8 +162,8 @@ proc paper_run {} {
         lappend octaves $m
     }
 
-    rule "Run 1: Table 1 of the comparison paper, noise power in dB re 1 V2"
-    line "%6s %10s %9s %9s %9s %9s %9s  %s" M "fs (MHz)" quant thermal settling jitter total largest
+    budget::rule "Run 1: Table 1 of the comparison paper, noise power in dB re 1 V2"
+    budget::line "%6s %10s %9s %9s %9s %9s %9s  %s" M "fs (MHz)" quant thermal settling jitter total largest
     set names {quantisation thermal settling jitter}
     set thermal_first ""
     set thermal_last ""
@@ -185,7 +175,7 @@ proc paper_run {} {
             set thermal_last $m
         }
         set row [list $m [expr {2 * $f0 * $m / 1e6}] {*}$terms [power_sum $terms] $largest]
-        line "%6d %10.2f %9.1f %9.1f %9.1f %9.1f %9.1f  %s" {*}$row
+        budget::line "%6d %10.2f %9.1f %9.1f %9.1f %9.1f %9.1f  %s" {*}$row
     }
 
     # Edges of the -89 dB range, between octaves, on a log scale of M
@@ -201,17 +191,17 @@ proc paper_run {} {
         expr {$thermal - $quant}
     }}} 4 13]
 
-    rule "Run 1 against the paper's statements"
-    line "%-52s %s" "thermal noise largest, octaves of M" "$thermal_first to $thermal_last"
-    line "%-52s %.1f" "quantisation equals thermal noise at M" [expr {pow(2, $crossing)}]
-    line "%-52s %.1f to %.1f" "total at or under -89 dB for M from" $lower $upper
-    line "%-52s %.1f dB" "Eq. 1 at M = 256" [budget::snr_ideal $bits $order 256]
-    line "%-52s %.1f dB" "Eq. 1 at M = 256 at the -9 dB input" [expr {[budget::snr_ideal $bits $order 256] - 9}]
-    line "%-52s %.1f dB" "total at M = 256 against a full-scale sine" \
+    budget::rule "Run 1 against the paper's statements"
+    budget::line "%-52s %s" "thermal noise largest, octaves of M" "$thermal_first to $thermal_last"
+    budget::line "%-52s %.1f" "quantisation equals thermal noise at M" [expr {pow(2, $crossing)}]
+    budget::line "%-52s %.1f to %.1f" "total at or under -89 dB for M from" $lower $upper
+    budget::line "%-52s %.1f dB" "Eq. 1 at M = 256" [budget::snr_ideal $bits $order 256]
+    budget::line "%-52s %.1f dB" "Eq. 1 at M = 256 at the -9 dB input" [expr {[budget::snr_ideal $bits $order 256] - 9}]
+    budget::line "%-52s %.1f dB" "total at M = 256 against a full-scale sine" \
         [expr {[budget::db [expr {$vpp * $vpp / 8.0}]] - [power_sum [paper_terms 256]]}]
-    line "%-52s %s" "paper, Fig. 6" "thermal noise dominant for 128 < M < 256"
-    line "%-52s %s" "paper, section 4" "-89 dB met for M from 64 to 362"
-    line "%-52s %s" "paper, Fig. 5" "101 dB behavioural SNR at M = 256"
+    budget::line "%-52s %s" "paper, Fig. 6" "thermal noise dominant for 128 < M < 256"
+    budget::line "%-52s %s" "paper, section 4" "-89 dB met for M from 64 to 362"
+    budget::line "%-52s %s" "paper, Fig. 5" "101 dB behavioural SNR at M = 256"
 }
 
 # ============================================================================
@@ -315,9 +305,9 @@ proc design_run {options} {
     set snr [design_snr $options $m $cs]
     set units2 [budget::whole_units [list [expr {$g / $a1}] $g] 1000]
 
-    rule "Run 2: this design at [format %.0f $kelvin] K, SNR at -6 dBFS in dB, Cs1 = [format %.3f [expr {$cs / 1e-12}]] pF"
-    line "%-44s %s" "binding row, margin, target" "$binding dB + $margin dB = $target dB"
-    line "%6s %10s %9s %9s %9s %9s %9s %9s %9s" M "fs (MHz)" quant kT/C second jitter settling flicker total
+    budget::rule "Run 2: this design at [format %.0f $kelvin] K, SNR at -6 dBFS in dB, Cs1 = [format %.3f [expr {$cs / 1e-12}]] pF"
+    budget::line "%-44s %s" "binding row, margin, target" "$binding dB + $margin dB = $target dB"
+    budget::line "%6s %10s %9s %9s %9s %9s %9s %9s %9s" M "fs (MHz)" quant kT/C second jitter settling flicker total
     set octaves {}
     for {set octave 16} {$octave <= 8192} {set octave [expr {2 * $octave}]} {
         lappend octaves $octave
@@ -327,7 +317,7 @@ proc design_run {options} {
             lappend row [dict get $each $name]
         }
         lappend row [design_snr $options $octave $cs]
-        line "%6d %10.2f %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f" {*}$row
+        budget::line "%6d %10.2f %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f" {*}$row
     }
     set least_m [budget::least $octaves [list apply {{options target cs m} {
         meets $options $target $m $cs
@@ -336,21 +326,21 @@ proc design_run {options} {
         set least_m none
     }
 
-    rule "Run 2: picks"
-    line "%-44s %d (fs = %.2f MHz)" "M = fs / 2 f0" $m [expr {$fs / 1e6}]
-    line "%-44s %s" "least M in octaves that meets the target" $least_m
-    line "%-44s %d units, %.3f pF" "Cs1, the least that meets the target" $count [expr {$cs / 1e-12}]
-    line "%-44s %d units, %.3f pF" "Cf1 = Cs1 / a1" [expr {round($cf / $unit)}] [expr {$cf / 1e-12}]
+    budget::rule "Run 2: picks"
+    budget::line "%-44s %d (fs = %.2f MHz)" "M = fs / 2 f0" $m [expr {$fs / 1e6}]
+    budget::line "%-44s %s" "least M in octaves that meets the target" $least_m
+    budget::line "%-44s %d units, %.3f pF" "Cs1, the least that meets the target" $count [expr {$cs / 1e-12}]
+    budget::line "%-44s %d units, %.3f pF" "Cf1 = Cs1 / a1" [expr {round($cf / $unit)}] [expr {$cf / 1e-12}]
     foreach {name ratio} [list Cf2 1 "Cu2 = (g / a1) Cf2" [expr {$g / $a1}] "Cx2 = g Cf2" $g "Cd2 = g Cf2" $g] {
         set units [expr {round($ratio * $units2)}]
-        line "%-44s %d units, %.3f pF" $name $units [expr {$units * $unit / 1e-12}]
+        budget::line "%-44s %d units, %.3f pF" $name $units [expr {$units * $unit / 1e-12}]
     }
-    line "%-44s %.1f dB, %.1f dB over the binding row" "total at -6 dBFS" $snr [expr {$snr - $binding}]
+    budget::line "%-44s %.1f dB, %.1f dB over the binding row" "total at -6 dBFS" $snr [expr {$snr - $binding}]
     set signal [expr {pow($vref / 2.0, 2) / 2.0}]
     foreach {name label} {quantisation "quantisation, loop model" ktc "kT/C, Eq. 4 doubled"
                           second "second integrator" jitter "jitter, Eq. 6"
                           settling "settling, Eq. 5 per half, times 4" flicker "OTA 1 flicker, input pair only"} {
-        line "%-44s %.2f uV rms" $label [expr {sqrt($signal * pow(10, -[dict get $terms $name] / 10.0)) / 1e-6}]
+        budget::line "%-44s %.2f uV rms" $label [expr {sqrt($signal * pow(10, -[dict get $terms $name] / 10.0)) / 1e-6}]
     }
 
     # OTA needs for the settling term, kept 10 dB under the target's noise
@@ -359,43 +349,43 @@ proc design_run {options} {
         expr {[settling_snr $options $m $cs $gm $isr] - $allowance}
     }} $options $m $cs $isr $allowance] 1e-6 1e-2]
     set knee [expr {$vref * $a1 * $gm / (1 + $a1)}]
-    rule "Run 2: OTA 1 for the settling term (at least $allowance dB)"
-    line "%-44s %.1f uS at I_SR = %.1f uA" "least gm" [expr {$gm_needed / 1e-6}] [expr {$isr / 1e-6}]
-    line "%-44s %.1f MHz" "gm / (2 pi Cs1) at that gm" [expr {$gm_needed / (2 * $budget::pi * $cs) / 1e6}]
-    line "%-44s %.1f MHz" "gm / (2 pi Cs1) at gm = [format %.0f [expr {$gm / 1e-6}]] uS" [expr {$gm / (2 * $budget::pi * $cs) / 1e6}]
+    budget::rule "Run 2: OTA 1 for the settling term (at least $allowance dB)"
+    budget::line "%-44s %.1f uS at I_SR = %.1f uA" "least gm" [expr {$gm_needed / 1e-6}] [expr {$isr / 1e-6}]
+    budget::line "%-44s %.1f MHz" "gm / (2 pi Cs1) at that gm" [expr {$gm_needed / (2 * $budget::pi * $cs) / 1e6}]
+    budget::line "%-44s %.1f MHz" "gm / (2 pi Cs1) at gm = [format %.0f [expr {$gm / 1e-6}]] uS" [expr {$gm / (2 * $budget::pi * $cs) / 1e6}]
     if {[settling_snr $options $m $cs $gm $knee] < $allowance} {
-        line "%-44s %s" "least I_SR at gm = [format %.0f [expr {$gm / 1e-6}]] uS" "none up to [format %.1f [expr {$knee / 1e-6}]] uA"
+        budget::line "%-44s %s" "least I_SR at gm = [format %.0f [expr {$gm / 1e-6}]] uS" "none up to [format %.1f [expr {$knee / 1e-6}]] uA"
     } else {
         set isr_needed [budget::bisect [list apply {{options m cs gm allowance isr} {
             expr {[settling_snr $options $m $cs $gm $isr] - $allowance}
         }} $options $m $cs $gm $allowance] 1e-9 $knee]
-        line "%-44s %.2f uA" "least I_SR at gm = [format %.0f [expr {$gm / 1e-6}]] uS" [expr {$isr_needed / 1e-6}]
+        budget::line "%-44s %.2f uA" "least I_SR at gm = [format %.0f [expr {$gm / 1e-6}]] uS" [expr {$isr_needed / 1e-6}]
     }
-    line "%-44s %.1f uA" "I_SR where K_int is least" [expr {$knee / 1e-6}]
+    budget::line "%-44s %.1f uA" "I_SR where K_int is least" [expr {$knee / 1e-6}]
 
     # Review finding R9, the settling term at given OTA figures
-    rule "Run 2: Eq. 5 at given OTA 1 figures (review finding R9)"
-    line "%10s %10s %12s" "gm (uS)" "I_SR (uA)" "SNR (dB)"
+    budget::rule "Run 2: Eq. 5 at given OTA 1 figures (review finding R9)"
+    budget::line "%10s %10s %12s" "gm (uS)" "I_SR (uA)" "SNR (dB)"
     foreach {gm_case isr_case} [list 62e-6 8e-6 $gm $isr] {
-        line "%10.1f %10.1f %12.1f" [expr {$gm_case / 1e-6}] [expr {$isr_case / 1e-6}] \
+        budget::line "%10.1f %10.1f %12.1f" [expr {$gm_case / 1e-6}] [expr {$isr_case / 1e-6}] \
             [settling_snr $options $m $cs $gm_case $isr_case]
     }
 
     # Review finding R2, swing of both integrators per side
-    rule "Run 2: integrator swing per side (review finding R2)"
-    line "%-12s %8s %8s %10s %10s %8s %12s" integrator peak gain "low (V)" "high (V)" used "margin (mV)"
+    budget::rule "Run 2: integrator swing per side (review finding R2)"
+    budget::line "%-12s %8s %8s %10s %10s %8s %12s" integrator peak gain "low (V)" "high (V)" used "margin (mV)"
     foreach {name peak gain} [list 1 ${u1-peak} $a1 2 ${u2-peak} $g] {
         set swing [budget::swing $peak $gain $vref $vcm ${window-low} ${window-high}]
-        line "%-12s %8.2f %8.3f %10.3f %10.3f %7.0f%% %12.0f" $name $peak $gain \
+        budget::line "%-12s %8.2f %8.3f %10.3f %10.3f %7.0f%% %12.0f" $name $peak $gain \
             [dict get $swing low] [dict get $swing high] [expr {100 * [dict get $swing used]}] \
             [expr {1000 * [dict get $swing margin]}]
     }
 
     # Stretch row, with and without the margin
-    rule "Run 2: the $stretch dB stretch row at M = $m"
+    budget::rule "Run 2: the $stretch dB stretch row at M = $m"
     set area [expr {2 * ($count + round($cf / $unit)) * ${unit-area}}]
     set tail [expr {2 * $gm / ${gm-over-id}}]
-    line "%-44s %.3f pF, OTA 1 tail %.1f uA, MIM %.0f um2" "binding pick" [expr {$cs / 1e-12}] [expr {$tail / 1e-6}] $area
+    budget::line "%-44s %.3f pF, OTA 1 tail %.1f uA, MIM %.0f um2" "binding pick" [expr {$cs / 1e-12}] [expr {$tail / 1e-6}] $area
     foreach {label wanted} [list "stretch with margin" [expr {$stretch + $margin}] "stretch without margin" $stretch] {
         set stretch_options $options
         set count_stretch ""
@@ -411,11 +401,11 @@ proc design_run {options} {
             }
         }
         if {$count_stretch eq ""} {
-            line "%-44s %s" $label "no Cs1 up to [format %.2f [expr {${cs-max} / 1e-12}]] pF reaches [format %.1f $wanted] dB"
+            budget::line "%-44s %s" $label "no Cs1 up to [format %.2f [expr {${cs-max} / 1e-12}]] pF reaches [format %.1f $wanted] dB"
             continue
         }
         set area_stretch [expr {2 * ($count_stretch + round($count_stretch / $a1)) * ${unit-area}}]
-        line "%-44s %.3f pF, OTA 1 tail %.1f uA, MIM %.0f um2" $label \
+        budget::line "%-44s %.3f pF, OTA 1 tail %.1f uA, MIM %.0f um2" $label \
             [expr {$count_stretch * $unit / 1e-12}] [expr {$scale * $tail / 1e-6}] $area_stretch
     }
     puts "The OTA 1 tail is 2 gm / (gm / ID), and MIM counts Cs1 and Cf1 of both halves at their pitch."

@@ -178,9 +178,9 @@ test fft-15 {a reset level over the skipped samples is dropped} -body {
 # Layouts of the input
 # ============================================================================
 
-test fft-16 {four values a line read as one a line} -body {
+test fft-16 {a line of four values is refused} -body {
     set path [tone_file columns.txt --line 5 0.5 --line 2 0.005 --line 7 0.005 --columns 4]
-    expr {[fft_run $path] eq [fft_run $lines_2_7]}
+    lindex [fft_status $path] 0
 } -result 1
 
 test fft-17 {a 0/1 bitstream reads as the same -1/+1 bitstream} -body {
@@ -292,7 +292,7 @@ test fft-30 {a garbled value is refused with its line} -setup {
     fft_status $path
 } -cleanup {
     removeFile garbled.txt
-} -match glob -result {1 {fft: */garbled.txt:4: '0.5x' is not a number}}
+} -match glob -result {1 {fft: */garbled.txt:4: '0.5x' is not one number}}
 
 test fft-31 {a nan sample is refused} -setup {
     set path [makeFile "0.5\nnan\n-0.5" nan.txt]
@@ -300,7 +300,7 @@ test fft-31 {a nan sample is refused} -setup {
     fft_status $path
 } -cleanup {
     removeFile nan.txt
-} -match glob -result {1 {fft: */nan.txt:2: 'nan' is not a number}}
+} -match glob -result {1 {fft: */nan.txt:2: 'nan' is not one number}}
 
 test fft-32 {an input of zeros is refused} -body {
     fft_status [tone_file zeros.txt]
