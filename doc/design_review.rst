@@ -123,7 +123,7 @@ A second reading of the plan and the specification found the four cases below. E
      - plan:case:reset_offset
    * - S2
      - The SNDR bench can leave the third harmonic out of band
-     - At N = 2048 a bin is 2.5 kHz and the band ends at bin 8, so a tone in bin 3 or above puts its third harmonic out of band, and HD3 of -60 dBc would pass the 70 dB row.
+     - At N = 2048 a bin is 2.5 kHz and the band ends at bin 8, so a tone in bin 3 or above puts its third harmonic out of band, and HD3 of -60 dBc would pass the 70 dB row. The loop model with a third harmonic of -60 dBc reads 60 dB when the harmonic is in band and a window-dependent 67.7 dB when it is not (model report section 6).
      - The sdm_fft tone sits where its second and third harmonics fall in band in both the short and the full form, sndr_db counts them, and N is never below 2048.
      - plan:case:tone_hd3
    * - S3
@@ -133,7 +133,7 @@ A second reading of the plan and the specification found the four cases below. E
      - plan:case:reset_phase
    * - S4
      - No budget or bench holds OTA flicker noise
-     - The band reaches down to DC and OTA 1 has no chopping, yet sdm_fft injects only kT/C. 80 uV of input-referred flicker noise would leave about 68 dB while the bench reads near 79 dB.
+     - The band reaches down to DC and OTA 1 has no chopping, yet sdm_fft injects only kT/C. 80 uV of input-referred flicker noise would leave about 68 dB while the bench reads near 79 dB. The sizing script now holds a flicker term, 10.1 uV for the input pair alone, and with 80 uV it finds no Cs1 better than 68.2 dB (sizing report section 2).
      - .noise of the OTA in its integrating network, flicker included, integrated to 20 kHz at three corners, with that power added to the sdm_fft noise source
      - plan:case:ota_flicker
 

@@ -166,3 +166,39 @@ The same command writes the model's bitstream at -6 dBFS and passes it through b
 The loop gives about 85 dB of in-band quantisation SNDR, 9 dB under Eq. 1, which restates review finding R10 with this model's figures. The sizing script uses 85.1 dB.
 
 The rectangular window is not safe for a bitstream. Its quantisation error does not repeat in N clocks, so the states at the two ends of the record differ, and that step puts a flat floor into every bin. Depending on where the record starts, the same bitstream then reads 30 dB to 42 dB low (39.70 dB at N = 2048 and 54.20 dB at N = 65,536 above). When the loop happens to settle into a pattern that repeats in N clocks, as for bin 3 at N = 2048, every start reads the same. A Hann window reads every start within 0.05 dB. benches/fft.py keeps the rectangular window as its default, as specified, and takes --window hann, with each tone read over its bin and both neighbours. The choice for the sdm_fft bench stays open on the pending list, since with a Hann window N = 2048 leaves only bins 1 and 8 for noise once the tone and its harmonics are set aside, and a tone on bin 3 puts its third harmonic out of band (design review case S2).
+
+6. Third harmonic and the band
+------------------------------
+
+Design review case S2 is shown with the same model. The input passes x - 0.016 x^3 ahead of the ideal loop, which gives the -6 dBFS tone a third harmonic of -60 dBc, and ``tclsh model/run.tcl`` reads the bitstream with a Hann window from clock 64.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 18 22 18 18
+
+   * - N
+     - Bin
+     - Tone (kHz)
+     - Third harmonic
+     - sndr_db
+     - thd_db
+   * - 2048
+     - 3
+     - 7.50
+     - bin 9, out of band
+     - 67.70
+     - -89.75
+   * - 4096
+     - 3
+     - 3.75
+     - bin 9, in band
+     - 59.88
+     - -59.90
+   * - 16,384
+     - 9
+     - 2.81
+     - bin 27, in band
+     - 60.00
+     - -60.02
+
+With the harmonic in band the SNDR reads the 60 dB that the distortion allows, in the short and the long record alike. With the tone on bin 3 of a 2048-point record the harmonic falls out of band, and only the skirt of its window lobe on bin 8 is counted, so the reading depends on the window rather than on the distortion. The sdm_fft tone must therefore keep its second and third harmonics in band in both forms, which is the rule of case S2.

@@ -88,3 +88,26 @@ foreach {n bin} {2048 1 2048 3 16384 9 65536 33} {
     }
 }
 puts "Eq. 1 is taken at M = $m and lowered by the 6 dB of the tone."
+
+# ============================================================================
+# Third harmonic against the band
+# ============================================================================
+
+# The input passes x - c x^3 with c = 0.016, which puts the third harmonic of
+# the 0.5 tone at c 0.5^2 / 4 = 1e-3, or -60 dBc, ahead of an ideal loop.
+set cubic 0.016
+budget::rule "Third harmonic of -60 dBc at the input, record start 64"
+budget::line "%-8s %-6s %-6s %-12s %-12s %10s %10s" N bin window "tone (kHz)" "HD3 bin" sndr_db thd_db
+foreach {n bin shape} {2048 3 hann 4096 3 hann 16384 9 hann} {
+    set inputs [lmap x [tone $bin $n [expr {$skip + $n}] $skip] {expr {$x - $cubic * $x * $x * $x}}]
+    set path [file join $scratch hd3_$n\_$bin.txt]
+    set channel [open $path w]
+    puts $channel [join [dict get [model::simulate $settings $inputs] bits] \n]
+    close $channel
+    set figures [model::fft_figures [exec python3 [file join $root benches fft.py] $path \
+        --fs $fs --n $n --bin $bin --band $band --skip $skip --window $shape]]
+    set edge [expr {int(floor($band * $n / $fs + 1e-9))}]
+    set harmonic [expr {3 * $bin <= $edge ? "[expr {3 * $bin}], in band" : "[expr {3 * $bin}], out"}]
+    budget::line "%-8d %-6d %-6s %-12.2f %-12s %10s %10s" $n $bin $shape [expr {$fs * $bin / $n / 1e3}] \
+        $harmonic [dict get $figures sndr_db] [dict get $figures thd_db]
+}
