@@ -87,7 +87,7 @@ The budget at the chosen values is given below as noise referred to the input, a
 
 The single-ended equations are extended to the fully differential circuit as follows. Each half is the paper's circuit with half the differential swing. Errors that are equal and opposite in the two halves add in amplitude, so the settling term of one half, evaluated with a swing of 0.6 V peak to peak, is multiplied by 4. The kT/C noise of the two halves is uncorrelated and adds in power, so Eq. 4 is doubled. Quantisation and jitter are taken on the differential swing of 1.2 V peak to peak. Eq. 4 is used in its short form 4 kT / (M Cs), which holds the OTA's thermal noise.
 
-The quantisation term is the loop model's figure at -6 dBFS and M = 128 (85.1 dB with a Hann window over 65,536 clocks, model report section 5), scaled with M as Eq. 3 (15 dB an octave) for other ratios. The flicker term is the input pair alone, integrated from 10 Hz to 20 kHz at ss_hot. The paper neglects 1/f noise (section 3.1), but this band reaches down to DC and OTA 1 has no chopping, so the term is kept. The OTA's own noise run replaces it once the OTA exists.
+The quantisation term is the loop model's figure at -6 dBFS and M = 128 (85.1 dB with a Hann window over 65,536 clocks, model report section 5), scaled with M as Eq. 3 (15 dB an octave) for other ratios. The flicker term is the input pair alone, integrated from 10 Hz to 20 kHz at ss_hot. The paper neglects 1/f noise (section 3.1), but this band reaches down to DC and OTA 1 has no chopping, so the term is kept. The OTA's own noise run replaces it once the OTA exists. With 80 uV rms of flicker noise, the figure of design review case S4, ``tclsh sizing/sizing.tcl --flicker 80e-6`` finds no Cs1 that reaches the target, and the best is 68.2 dB at 0.96 pF, under the binding row.
 
 A charge into the second integrator is first-order shaped on its way to the output, so its white kT/C noise keeps a share of pi^2 / (3 M^3) in band. Cx2 and Cd2 enter with the weight of the input, and Cu2, which samples u1 in volts, with a weight of 1 / a1.
 
