@@ -126,6 +126,11 @@ def spread(k):
     return {j for j in range(k - lobe, k + lobe + 1) if 1 <= j <= edge}
 
 
+# A tone is read over its bin and, with Hann, both neighbours
+def lobe_power(k, leave=frozenset()):
+    return sum(power[j] for j in spread(k) - leave)
+
+
 harmonics = []
 for order in (2, 3):
     k = order * tone % n
@@ -136,18 +141,13 @@ for order in (2, 3):
 band = range(1, edge + 1)
 signal_bins = spread(tone)
 distortion_bins = set().union(*[spread(k) for k in harmonics]) - signal_bins
-signal = sum(power[k] for k in signal_bins)
+signal = lobe_power(tone)
 distortion = sum(power[k] for k in distortion_bins)
 noise = sum(power[k] for k in band if k not in signal_bins and k not in distortion_bins)
 if signal + distortion + noise == 0:
     fail(f"{options.input}: no power in band")
 
 sine = options.full_scale ** 2 / 2
-# A tone is read over its bin and, with Hann, both neighbours
-def lobe_power(k, leave=frozenset()):
-    return sum(power[j] for j in spread(k) - leave)
-
-
 tones = max(lobe_power(k) for k in band)
 spurs = max(lobe_power(k, signal_bins) for k in band if k not in signal_bins)
 

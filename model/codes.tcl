@@ -49,7 +49,7 @@ proc code_rows {settings k vref} {
     set index 0
     foreach bin [model::bins $settings $k] {
         lassign $bin low high code
-        set centre [model::multiply [model::add $low $high] {1 2}]
+        set centre [model::middle $low $high]
         set trace [model::trace $settings $k $centre]
         if {[join [lmap clock $trace {lindex $clock 1}] ""] ne $code} {
             error "bin $index: the centre [model::fraction $centre] gives another code than $code"

@@ -77,6 +77,10 @@ proc model::double {p} {
     return [expr {double($n) / double($d)}]
 }
 
+proc model::middle {low high} {
+    return [multiply [add $low $high] {1 2}]
+}
+
 proc model::negate {p} {
     return [list [expr {-[lindex $p 0]}] [lindex $p 1]]
 }
@@ -410,7 +414,7 @@ proc model::cycle {settings input states y low high middle} {
 }
 
 proc model::branch {settings last input low high k states y code} {
-    set middle [multiply [add $low $high] {1 2}]
+    set middle [middle $low $high]
     while {$k <= $last} {
         set result [cycle $settings $input $states $y $low $high $middle]
         if {[lindex $result 0] eq "split"} {
@@ -534,7 +538,7 @@ proc model::table {settings k} {
             set inl [subtract $output $high]
         } else {
             set dnl [subtract $quantum $width]
-            set inl [subtract $output [multiply [add $low $high] {1 2}]]
+            set inl [subtract $output [middle $low $high]]
         }
         lappend rows [dict create low $low high $high code $code width $width \
             dnl $dnl output $output inl $inl]
@@ -610,18 +614,22 @@ proc model::sequence {command count} {
     return $inputs
 }
 
-# Sine of the given amplitude with a whole number of cycles in count clocks
-proc model::sine {amplitude cycles count} {
+# Sine of the given amplitude with a whole number of cycles in period
+# clocks, written for length clocks (period unless given) and zero at the
+# clock start
+proc model::sine {amplitude cycles period {length ""} {start 0}} {
     variable pi
-    set count [whole count $count]
+    set period [whole period $period]
     set cycles [whole cycles $cycles]
+    set length [expr {$length eq "" ? $period : [whole length $length]}]
+    set start [whole start $start]
     if {![string is double -strict $amplitude] || !($amplitude > -1 && $amplitude < 1)} {
         error "amplitude: '$amplitude' is not a number inside (-1, 1)"
     }
-    set step [expr {2.0 * $pi * $cycles / $count}]
+    set step [expr {2.0 * $pi * $cycles / $period}]
     set inputs {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend inputs [expr {$amplitude * sin($step * $k)}]
+    for {set k 0} {$k < $length} {incr k} {
+        lappend inputs [expr {$amplitude * sin($step * ($k - $start))}]
     }
     return $inputs
 }

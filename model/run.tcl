@@ -15,15 +15,18 @@ set vref      0.6
 set vcm       0.6
 set window    {0.25 0.95}
 
-# Sine with a whole number of cycles in n clocks, zero at clock start
-proc tone {bin n count start} {
-    global amplitude
-    set step [expr {2.0 * $model::pi * $bin / $n}]
-    set inputs {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend inputs [expr {$amplitude * sin($step * ($k - $start))}]
-    }
-    return $inputs
+# Writes the loop's bitstream for the inputs, one bit a line
+proc record {settings path inputs} {
+    set channel [open $path w]
+    puts $channel [join [dict get [model::simulate $settings $inputs] bits] \n]
+    close $channel
+}
+
+# Figures of fft.py on a record of n clocks from start
+proc figures {path n bin shape start} {
+    global root fs band
+    model::fft_figures [exec python3 [file join $root benches fft.py] $path --fs $fs --n $n \
+        --bin $bin --band $band --skip $start --window $shape]
 }
 
 # ============================================================================
@@ -39,7 +42,7 @@ budget::rule "State peaks at -6 dBFS over $clocks clocks, delaying form, a1 = $a
 budget::line "%-12s %-8s %10s %10s %10s %10s" "tone (kHz)" "phase" "|u1|" "|u2|" "used 1" "used 2"
 set peaks {0 0}
 foreach {bin start} {33 0 33 64 251 0 251 64} {
-    set run [model::simulate $settings [tone $bin $clocks $clocks $start]]
+    set run [model::simulate $settings [model::sine $amplitude $bin $clocks $clocks $start]]
     set used {}
     foreach name {u1 u2} gain [list $a1 $g] {
         set swing [budget::swing [dict get $run $name] $gain $vref $vcm {*}$window]
@@ -70,18 +73,14 @@ budget::line "%-8s %-6s %-6s %10s %10s %10s" N bin window least most "Eq. 1"
 foreach {n bin} {2048 1 2048 3 16384 9 65536 33} {
     set count [expr {[lindex $starts end] + $n}]
     set path [file join $scratch sine_$n\_$bin.txt]
-    set channel [open $path w]
-    puts $channel [join [dict get [model::simulate $settings [tone $bin $n $count $skip]] bits] \n]
-    close $channel
+    record $settings $path [model::sine $amplitude $bin $n $count $skip]
     foreach shape {rect hann} {
         if {$shape eq "hann" && $bin < 3} {
             continue
         }
         set values {}
         foreach start $starts {
-            set output [exec python3 [file join $root benches fft.py] $path --fs $fs --n $n \
-                --bin $bin --band $band --skip $start --window $shape]
-            lappend values [dict get [model::fft_figures $output] sndr_db]
+            lappend values [dict get [figures $path $n $bin $shape $start] sndr_db]
         }
         budget::line "%-8d %-6d %-6s %10.2f %10.2f %10.2f" $n $bin $shape \
             [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] $ideal
@@ -99,13 +98,12 @@ set cubic 0.016
 budget::rule "Third harmonic of -60 dBc at the input, record start 64"
 budget::line "%-8s %-6s %-6s %-12s %-12s %10s %10s" N bin window "tone (kHz)" "HD3 bin" sndr_db thd_db
 foreach {n bin shape} {2048 3 hann 4096 3 hann 16384 9 hann} {
-    set inputs [lmap x [tone $bin $n [expr {$skip + $n}] $skip] {expr {$x - $cubic * $x * $x * $x}}]
+    set inputs [lmap x [model::sine $amplitude $bin $n [expr {$skip + $n}] $skip] {
+        expr {$x - $cubic * $x * $x * $x}
+    }]
     set path [file join $scratch hd3_$n\_$bin.txt]
-    set channel [open $path w]
-    puts $channel [join [dict get [model::simulate $settings $inputs] bits] \n]
-    close $channel
-    set figures [model::fft_figures [exec python3 [file join $root benches fft.py] $path \
-        --fs $fs --n $n --bin $bin --band $band --skip $skip --window $shape]]
+    record $settings $path $inputs
+    set figures [figures $path $n $bin $shape $skip]
     set edge [expr {int(floor($band * $n / $fs + 1e-9))}]
     set harmonic [expr {3 * $bin <= $edge ? "[expr {3 * $bin}], in band" : "[expr {3 * $bin}], out"}]
     budget::line "%-8d %-6d %-6s %-12.2f %-12s %10s %10s" $n $bin $shape [expr {$fs * $bin / $n / 1e3}] \

@@ -94,10 +94,6 @@ proc budget::settling_db {isr gm cs cf vpp f0 m} {
     return [expr {10 * log10($k / $m) - 10 * $gm / (2.0 * $f0 * $m * $cs) / log(10)}]
 }
 
-proc budget::settling {isr gm cs cf vpp f0 m} {
-    return [expr {pow(10, [settling_db $isr $gm $cs $cf $vpp $f0 $m] / 10.0)}]
-}
-
 # Eq. 6, in-band jitter noise in V2
 proc budget::jitter {vpp f0 jitter m} {
     variable pi
@@ -156,6 +152,11 @@ proc budget::total {args} {
     return $sum
 }
 
+# Sum of powers given in dB, in dB
+proc budget::power_sum {levels} {
+    return [db [total {*}[lmap level $levels {expr {pow(10, $level / 10.0)}}]]]
+}
+
 # Per-side swing of a state peak in reference units, against the window
 proc budget::swing {peak gain vref vcm low high} {
     set peak [positive peak $peak]
@@ -208,6 +209,20 @@ proc budget::greatest {candidates command} {
     return ""
 }
 
+# Candidate with the greatest value of the command prefix, the smallest
+# candidate among equal values
+proc budget::best {candidates command} {
+    set best ""
+    foreach candidate [lsort -real -increasing $candidates] {
+        set value [{*}$command $candidate]
+        if {$best eq "" || $value > $best_value} {
+            set best $candidate
+            set best_value $value
+        }
+    }
+    return $best
+}
+
 # Root of a monotonic function between two bounds, by 200 halvings
 proc budget::bisect {command low high} {
     set flow [{*}$command $low]
@@ -244,18 +259,4 @@ proc budget::whole_units {ratios limit} {
         }
     }
     error "units: no count up to $limit makes the ratios $ratios whole"
-}
-
-# Candidate with the greatest value of the command prefix, the smallest
-# candidate among equal values
-proc budget::best {candidates command} {
-    set best ""
-    foreach candidate [lsort -real -increasing $candidates] {
-        set value [{*}$command $candidate]
-        if {$best eq "" || $value > $best_value} {
-            set best $candidate
-            set best_value $value
-        }
-    }
-    return $best
 }

@@ -97,6 +97,11 @@ proc parse {arguments} {
         dict set options $name [budget::fraction $name [dict get $options $name]]
     }
     dict set options kelvin [budget::kelvin [dict get $options temperature]]
+
+    # Least Cf2 in units for which Cu2, Cx2 and Cd2 are whole units too
+    set a1 [dict get $options a1]
+    set g [dict get $options g]
+    dict set options cf2-units [budget::whole_units [list [expr {$g / $a1}] $g] 1000]
     if {[dict get $options margin] < 0} {
         error "margin: [dict get $options margin] dB must be at least 0"
     }
@@ -142,16 +147,8 @@ proc paper_terms {m} {
         [budget::db [budget::jitter $vpp $f0 $jitter $m]]]
 }
 
-proc power_sum {levels} {
-    set sum 0.0
-    foreach level $levels {
-        set sum [expr {$sum + pow(10, $level / 10.0)}]
-    }
-    return [budget::db $sum]
-}
-
 proc paper_margin {requirement logm} {
-    return [expr {$requirement - [power_sum [paper_terms [expr {pow(2, $logm)}]]]}]
+    return [expr {$requirement - [budget::power_sum [paper_terms [expr {pow(2, $logm)}]]]}]
 }
 
 proc paper_run {} {
@@ -174,15 +171,20 @@ proc paper_run {} {
             if {$thermal_first eq ""} {set thermal_first $m}
             set thermal_last $m
         }
-        set row [list $m [expr {2 * $f0 * $m / 1e6}] {*}$terms [power_sum $terms] $largest]
+        set row [list $m [expr {2 * $f0 * $m / 1e6}] {*}$terms [budget::power_sum $terms] $largest]
         budget::line "%6d %10.2f %9.1f %9.1f %9.1f %9.1f %9.1f  %s" {*}$row
     }
 
     # Edges of the -89 dB range, between octaves, on a log scale of M
     set requirement -89.0
-    set meets [lmap m $octaves {expr {[paper_margin $requirement [expr {log($m) / log(2)}]] >= 0 ? $m : [continue]}}]
-    set lowest [budget::least $meets {apply {{m} {return 1}}}]
-    set highest [budget::greatest $meets {apply {{m} {return 1}}}]
+    set meets [list apply {{requirement m} {
+        expr {[paper_margin $requirement [expr {log($m) / log(2)}]] >= 0}
+    }} $requirement]
+    set lowest [budget::least $octaves $meets]
+    set highest [budget::greatest $octaves $meets]
+    if {$lowest eq ""} {
+        error "no octave of M meets $requirement dB with Table 1"
+    }
     set lower [expr {pow(2, [budget::bisect [list paper_margin $requirement] 4 [expr {log($lowest) / log(2)}]])}]
     set upper [expr {pow(2, [budget::bisect [list paper_margin $requirement] [expr {log($highest) / log(2)}] 16])}]
 
@@ -198,7 +200,7 @@ proc paper_run {} {
     budget::line "%-52s %.1f dB" "Eq. 1 at M = 256" [budget::snr_ideal $bits $order 256]
     budget::line "%-52s %.1f dB" "Eq. 1 at M = 256 at the -9 dB input" [expr {[budget::snr_ideal $bits $order 256] - 9}]
     budget::line "%-52s %.1f dB" "total at M = 256 against a full-scale sine" \
-        [expr {[budget::db [expr {$vpp * $vpp / 8.0}]] - [power_sum [paper_terms 256]]}]
+        [expr {[budget::db [expr {$vpp * $vpp / 8.0}]] - [budget::power_sum [paper_terms 256]]}]
     budget::line "%-52s %s" "paper, Fig. 6" "thermal noise dominant for 128 < M < 256"
     budget::line "%-52s %s" "paper, section 4" "-89 dB met for M from 64 to 362"
     budget::line "%-52s %s" "paper, Fig. 5" "101 dB behavioural SNR at M = 256"
@@ -214,7 +216,7 @@ proc design_terms {options m cs} {
     set vpp [expr {2 * ($vrefp - $vrefn)}]
     set signal [budget::db [expr {pow(($vrefp - $vrefn) / 2.0, 2) / 2.0}]]
     set cf [expr {$cs / $a1}]
-    set cf2 [expr {[budget::whole_units [list [expr {$g / $a1}] $g] 1000] * $unit}]
+    set cf2 [expr {${cf2-units} * $unit}]
 
     # Quantisation from the loop model at quant-m, scaled as Eq. 3 with M
     set second [expr {
@@ -230,11 +232,8 @@ proc design_terms {options m cs} {
 }
 
 proc design_snr {options m cs} {
-    set noise 0.0
-    foreach snr [dict values [design_terms $options $m $cs]] {
-        set noise [expr {$noise + pow(10, -$snr / 10.0)}]
-    }
-    return [expr {-[budget::db $noise]}]
+    set levels [lmap snr [dict values [design_terms $options $m $cs]] {expr {-$snr}}]
+    return [expr {-[budget::power_sum $levels]}]
 }
 
 proc meets {options target m cs} {
@@ -271,6 +270,15 @@ proc best_cs {options m} {
     }} $options $m $unit]
 }
 
+# gm and slew current follow Cs1 from the reference, so that Eq. 5 keeps its
+# exponent
+proc scaled {options cs reference} {
+    set scale [expr {$cs / $reference}]
+    dict set options gm [expr {[dict get $options gm] * $scale}]
+    dict set options isr [expr {[dict get $options isr] * $scale}]
+    return $options
+}
+
 # Settling SNR of Eq. 5 at the given gm and slew current
 proc settling_snr {options m cs gm isr} {
     dict set options gm $gm
@@ -303,7 +311,6 @@ proc design_run {options} {
     set cf [expr {$cs / $a1}]
     set terms [design_terms $options $m $cs]
     set snr [design_snr $options $m $cs]
-    set units2 [budget::whole_units [list [expr {$g / $a1}] $g] 1000]
 
     budget::rule "Run 2: this design at [format %.0f $kelvin] K, SNR at -6 dBFS in dB, Cs1 = [format %.3f [expr {$cs / 1e-12}]] pF"
     budget::line "%-44s %s" "binding row, margin, target" "$binding dB + $margin dB = $target dB"
@@ -332,7 +339,7 @@ proc design_run {options} {
     budget::line "%-44s %d units, %.3f pF" "Cs1, the least that meets the target" $count [expr {$cs / 1e-12}]
     budget::line "%-44s %d units, %.3f pF" "Cf1 = Cs1 / a1" [expr {round($cf / $unit)}] [expr {$cf / 1e-12}]
     foreach {name ratio} [list Cf2 1 "Cu2 = (g / a1) Cf2" [expr {$g / $a1}] "Cx2 = g Cf2" $g "Cd2 = g Cf2" $g] {
-        set units [expr {round($ratio * $units2)}]
+        set units [expr {round($ratio * ${cf2-units})}]
         budget::line "%-44s %d units, %.3f pF" $name $units [expr {$units * $unit / 1e-12}]
     }
     budget::line "%-44s %.1f dB, %.1f dB over the binding row" "total at -6 dBFS" $snr [expr {$snr - $binding}]
@@ -387,26 +394,17 @@ proc design_run {options} {
     set tail [expr {2 * $gm / ${gm-over-id}}]
     budget::line "%-44s %.3f pF, OTA 1 tail %.1f uA, MIM %.0f um2" "binding pick" [expr {$cs / 1e-12}] [expr {$tail / 1e-6}] $area
     foreach {label wanted} [list "stretch with margin" [expr {$stretch + $margin}] "stretch without margin" $stretch] {
-        set stretch_options $options
-        set count_stretch ""
-        set scale 1.0
-        # gm follows Cs1 so that Eq. 5 keeps its exponent
-        foreach candidate [cs_candidates $options] {
-            set scale [expr {$candidate * $unit / $cs}]
-            dict set stretch_options gm [expr {$gm * $scale}]
-            dict set stretch_options isr [expr {$isr * $scale}]
-            if {[meets $stretch_options $wanted $m [expr {$candidate * $unit}]]} {
-                set count_stretch $candidate
-                break
-            }
-        }
+        set count_stretch [budget::least [cs_candidates $options] [list apply {{options wanted m cs count} {
+            set larger [expr {$count * [dict get $options unit]}]
+            meets [scaled $options $larger $cs] $wanted $m $larger
+        }} $options $wanted $m $cs]]
         if {$count_stretch eq ""} {
             budget::line "%-44s %s" $label "no Cs1 up to [format %.2f [expr {${cs-max} / 1e-12}]] pF reaches [format %.1f $wanted] dB"
             continue
         }
         set area_stretch [expr {2 * ($count_stretch + round($count_stretch / $a1)) * ${unit-area}}]
         budget::line "%-44s %.3f pF, OTA 1 tail %.1f uA, MIM %.0f um2" $label \
-            [expr {$count_stretch * $unit / 1e-12}] [expr {$scale * $tail / 1e-6}] $area_stretch
+            [expr {$count_stretch * $unit / 1e-12}] [expr {$count_stretch * $unit / $cs * $tail / 1e-6}] $area_stretch
     }
     puts "The OTA 1 tail is 2 gm / (gm / ID), and MIM counts Cs1 and Cf1 of both halves at their pitch."
 }

@@ -83,7 +83,7 @@ test timing-1 {K + 2 edges give the table code at every bin centre} -body {
     set wrong {}
     foreach bin [model::bins $delaying 4] {
         lassign $bin low high code
-        set centre [model::multiply [model::add $low $high] {1 2}]
+        set centre [model::middle $low $high]
         set edges [model::dout $delaying 4 $centre low 0]
         if {[llength $edges] != 6 || [model::read_code $edges 4] ne $code} {
             lappend wrong $code
@@ -109,7 +109,7 @@ test timing-5 {the hold gives the same code in either half} -body {
     set differ {}
     foreach bin [model::bins $delaying 4] {
         lassign $bin low high code
-        set centre [model::multiply [model::add $low $high] {1 2}]
+        set centre [model::middle $low $high]
         if {[model::dout $delaying 4 $centre high 1] ne [model::dout $delaying 4 $centre low 0]} {
             lappend differ $code
         }

@@ -416,7 +416,7 @@ proc middles_agree {settings k} {
     set wrong {}
     foreach bin [model::bins $settings $k] {
         lassign $bin low high code
-        set x [model::multiply [model::add $low $high] {1 2}]
+        set x [model::middle $low $high]
         set bits [join [dict get [model::simulate $settings [lrepeat $k [model::double $x]]] bits] ""]
         if {$bits ne $code} {
             lappend wrong [list [model::fraction $x] $bits $code]
