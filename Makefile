@@ -6,10 +6,11 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VARIANTS := $(shell tclsh cells/views.tcl --names)
+MATCHED  := $(shell tclsh cells/symmetry.tcl --names)
 SOURCES  := $(wildcard cells/*.tcl cells/*/*.tcl)
 VIEWS    := $(wildcard cells/*/*.sch cells/*/*.sym)
 
-.PHONY: all layouts netlists signoff test sizing model clean
+.PHONY: all layouts netlists symmetry signoff test sizing model clean
 
 all: layouts netlists
 
@@ -24,6 +25,7 @@ build/gds/.built: $(SOURCES)
 	magic -dnull -noconsole -rcfile $(MAGICRC) cells/build.tcl > build/layouts.log 2>&1 \
 	    || { cat build/layouts.log; exit 1; }
 	@grep '^build:' build/layouts.log
+	klayout -b -r cells/outline.py -rd gds="$(VARIANTS:%=build/gds/%.gds)"
 	@touch $@
 
 netlists: $(VARIANTS:%=build/netlist/%.spice)
@@ -35,7 +37,12 @@ build/netlist/%.spice: cells/netlist.sh $(SOURCES) $(VIEWS)
 # Sign-off and tests
 # ============================================================================
 
-signoff: layouts netlists
+# Side A against side B of every matched variant, after extraction
+symmetry: layouts netlists
+	signoff extract signoff/enamel.toml $(MATCHED)
+	tclsh cells/symmetry.tcl $(MATCHED:%=build/extracted/%.spice)
+
+signoff: layouts netlists symmetry
 	signoff run signoff/enamel.toml
 
 test:

@@ -29,12 +29,14 @@ namespace eval enamel {
     # Guard rings
     # ========================================================================
 
-    variable ring_width   0.34
-    variable ring_space   0.40
-    variable well_overlap 0.18
+    variable ring_width      0.34
+    variable ring_space      0.40
+    variable well_overlap    0.18
+    variable implant_overlap 0.125
 
     variable families {}
     variable variants {}
+    variable matched  {}
 }
 
 # ============================================================================
@@ -67,6 +69,12 @@ proc enamel::name_value {x} {
 proc enamel::family {name fields spec} {
     variable families
     dict set families $name [dict create fields $fields spec $spec]
+}
+
+# Nets of a family whose extracted capacitances must match, in pairs
+proc enamel::matched {family pairs} {
+    variable matched
+    dict set matched $family $pairs
 }
 
 proc enamel::check {family params} {
@@ -123,6 +131,27 @@ proc enamel::check {family params} {
         }
     }
     return $params
+}
+
+# Every drawn size must land on the manufacturing grid
+proc enamel::on_grid {label x} {
+    variable mfg_grid
+    set steps [expr {$x / $mfg_grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$label = [format %.6g $x] um is off the $mfg_grid um grid"
+    }
+    return $x
+}
+
+# Width of one finger of a device of total width w in f fingers
+proc enamel::finger_width {family label w f} {
+    variable min_w_finger
+    set wf [expr {double($w) / $f}]
+    if {$wf < $min_w_finger - 1e-9} {
+        error "$family: finger width $label = [format %.3f $wf] is below the kit minimum $min_w_finger um"
+    }
+    enamel::on_grid "$family: finger width $label" $wf
+    return $wf
 }
 
 # ============================================================================

@@ -18,6 +18,7 @@ namespace eval enamel {
     variable bus_width    0.30
     variable bus_pitch    0.46
     variable via_size     0.26
+    variable twin         {}
 }
 
 # ============================================================================
@@ -25,6 +26,7 @@ namespace eval enamel {
 # ============================================================================
 
 proc enamel::rect {layer x1 y1 x2 y2} {
+    variable twin
     set x1 [enamel::snap $x1]
     set y1 [enamel::snap $y1]
     set x2 [enamel::snap $x2]
@@ -34,6 +36,35 @@ proc enamel::rect {layer x1 y1 x2 y2} {
     }
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
+    if {[llength $twin]} {
+        lassign $twin cx cy
+        set x1 [enamel::snap [expr {2 * $cx - $x1}]]
+        set y1 [enamel::snap [expr {2 * $cy - $y1}]]
+        set x2 [enamel::snap [expr {2 * $cx - $x2}]]
+        set y2 [enamel::snap [expr {2 * $cy - $y2}]]
+        box values ${x2}um ${y2}um ${x1}um ${y1}um
+        paint $layer
+    }
+}
+
+# Paints each rectangle of the script and its copy turned by 180 degrees
+# about cx cy. The centre must lie on a half step of the grid, so that a
+# turned rectangle lands exactly on the grid.
+proc enamel::turned {cx cy script} {
+    variable twin
+    variable mfg_grid
+    foreach c [list $cx $cy] {
+        set steps [expr {2 * $c / $mfg_grid}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            error "turned: centre $cx $cy is off the half grid"
+        }
+    }
+    set twin [list $cx $cy]
+    try {
+        uplevel 1 $script
+    } finally {
+        set twin {}
+    }
 }
 
 # Via1 with its metal1 and metal2 landing pads, centred on x y. Magic
@@ -56,6 +87,23 @@ proc enamel::li_to_m2 {x y} {
     enamel::rect mcon   [expr {$x - $half}] [expr {$y - $half}] \
                         [expr {$x + $half}] [expr {$y + $half}]
     enamel::via1 $x $y
+}
+
+# Local interconnect to metal1, centred on x y, for the end of a gate strap
+proc enamel::li_to_m1 {x y} {
+    set half [expr {0.17 / 2}]
+    enamel::rect locali [expr {$x - $half}] [expr {$y - 0.165}] \
+                        [expr {$x + $half}] [expr {$y + 0.165}]
+    enamel::rect mcon   [expr {$x - $half}] [expr {$y - $half}] \
+                        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Abutment box from the origin, written to GDS as the boundary layer 235/4
+proc enamel::outline {width height} {
+    variable mfg_grid
+    set x2 [expr {round($width / $mfg_grid)}]
+    set y2 [expr {round($height / $mfg_grid)}]
+    property FIXED_BBOX "0 0 $x2 $y2"
 }
 
 # ============================================================================

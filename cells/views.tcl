@@ -31,16 +31,9 @@ proc enamel::views::um {x} {
 }
 
 # A device that the layout cannot draw must not get a schematic either
-proc enamel::views::on_grid {name what x} {
-    set steps [expr {$x / $enamel::mfg_grid}]
-    if {abs($steps - round($steps)) > 1e-6} {
-        error "$name: $what = [format %.6g $x] um is off the $enamel::mfg_grid um manufacturing grid"
-    }
-}
-
 proc enamel::views::device {name inst kind d g s b w l nf} {
-    on_grid $name "$inst width per finger" [expr {double($w) / $nf}]
-    on_grid $name "$inst length" $l
+    enamel::on_grid "$name: $inst width per finger" [expr {double($w) / $nf}]
+    enamel::on_grid "$name: $inst length" $l
     set model [dict get $enamel::devices $kind]
     return [list $inst $model $d $g $s $b [um $w] [um $l] $nf]
 }
@@ -66,10 +59,11 @@ proc enamel::views::netlist {name family params} {
             set ports [list {DA out} {DB out} {GA in} {GB in} {S inout} [list $rail inout]]
             set wd [expr {double($w) / $f}]
             set devices [list \
-                [device $name A  $kind DA GA   S $rail $w  $l $f] \
-                [device $name B  $kind DB GB   S $rail $w  $l $f] \
-                [device $name DL $kind S  $rail S $rail $wd $l 1] \
-                [device $name DR $kind S  $rail S $rail $wd $l 1]]
+                [device $name A   $kind DA GA   S $rail $w  $l $f] \
+                [device $name B   $kind DB GB   S $rail $w  $l $f]]
+            foreach dummy {DL1 DR1 DL2 DR2} {
+                lappend devices [device $name $dummy $kind S $rail S $rail $wd $l 1]
+            }
         }
         default {
             error "$name: no views known for family $family"

@@ -17,16 +17,18 @@ proc load_generators {} {
     }
 }
 
-# Runs the layout build on a variants table; returns {exit-code output}
-proc run_build {table outdir} {
+# Runs the layout build of a tree (this one unless given) on a variants
+# table; returns {exit-code output}
+proc run_build {table outdir {tree ""}} {
     global root env
+    if {$tree eq ""} {set tree $root}
     set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set saved [array get env]
     set env(ENAMEL_VARIANTS) $table
     set env(ENAMEL_OUT) $outdir
     set code [catch {
         exec magic -dnull -noconsole -rcfile $magicrc \
-            [file join $root cells build.tcl] 2>@1
+            [file join $tree cells build.tcl] 2>@1
     } output options]
     array unset env ENAMEL_*
     if {$code} {

@@ -36,11 +36,11 @@ test size-2 {L just under the least allowed fails} -setup load_generators -body 
 } -returnCodes error -result {tgate: l = 0.345 is below the least allowed 0.35}
 
 test size-3 {finger width at 0.42 um passes} -setup load_generators -body {
-    dict get [ccpair::check {type n w 1.68 l 1 f 4 pattern abba}] w
-} -result 1.68
+    dict get [ccpair::check {type n w 3.36 l 1 f 8 pattern abba}] w
+} -result 3.36
 
 test size-4 {finger width just under 0.42 um fails} -setup load_generators -body {
-    ccpair::check {type n w 1.66 l 1 f 4 pattern abba}
+    ccpair::check {type n w 3.32 l 1 f 8 pattern abba}
 } -returnCodes error -match glob -result {ccpair: finger width w/f = 0.415 is below the kit minimum 0.42 um}
 
 test size-5 {pfet finger width of the gate under 0.42 um fails} -setup load_generators -body {
@@ -49,15 +49,32 @@ test size-5 {pfet finger width of the gate under 0.42 um fails} -setup load_gene
 
 test size-6 {a finger width off the 5 nm grid fails} -setup load_generators -body {
     tgate::check {wn 1.001 wp 1 l 0.35 f 1}
-} -returnCodes error -result {tgate: finger width wn/f = 1.001 is off the 0.005 um grid}
+} -returnCodes error -result {tgate: finger width wn/f = 1.001 um is off the 0.005 um grid}
 
-test size-7 {abba needs whole pairs of units} -setup load_generators -body {
-    ccpair::check {type p w 12 l 0.5 f 6 pattern abba}
-} -returnCodes error -result {ccpair: pattern abba needs f to be a multiple of 4, got 6}
+test size-6a {a finger width half a grid step off fails} -setup load_generators -body {
+    ccpair::check {type n w 8.02 l 1 f 8 pattern abba}
+} -returnCodes error -result {ccpair: finger width w/f = 1.0025 um is off the 0.005 um grid}
 
-test size-8 {abab takes any even finger count} -setup load_generators -body {
-    dict get [ccpair::check {type p w 12 l 0.5 f 6 pattern abab}] f
-} -result 6
+test size-6b {the grid check passes a whole number of steps} -body {
+    source [file join $root cells conventions.tcl]
+    enamel::on_grid width 1.005
+} -result 1.005
+
+# Each of the two rows holds an abba group of each device
+test size-7 {abba needs two units of each device in each row} -setup load_generators -body {
+    list [catch {ccpair::check {type p w 12 l 0.5 f 4 pattern abba}} four] $four \
+        [catch {ccpair::check {type p w 12 l 0.5 f 12 pattern abba}} twelve] $twelve \
+        [dict get [ccpair::check {type p w 16 l 0.5 f 16 pattern abba}] f]
+} -result {1 {ccpair: pattern abba needs f to be a multiple of 8, got 4} 1 {ccpair: pattern abba needs f to be a multiple of 8, got 12} 16}
+
+test size-8 {abab needs one unit of each device in each row} -setup load_generators -body {
+    list [catch {ccpair::check {type p w 12 l 0.5 f 6 pattern abab}} six] $six \
+        [dict get [ccpair::check {type p w 12 l 0.5 f 4 pattern abab}] f]
+} -result {1 {ccpair: pattern abab needs f to be a multiple of 4, got 6} 4}
+
+test size-9 {the upper row of an abba pair of 16 fingers} -setup load_generators -body {
+    ccpair::units 16 abba
+} -result {A B B A A B B A}
 
 # ============================================================================
 # Garbled and missing parameters

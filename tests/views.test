@@ -36,4 +36,29 @@ test views-3 {an unknown variant has no ports} -body {
     exec tclsh [file join $root cells views.tcl] --ports nokit_cell
 } -returnCodes error -result {views.tcl: nokit_cell: no such variant in cells/variants.tcl}
 
+# The views check the grid themselves, because a table is read without the
+# generators' own checks
+proc views_with {entry} {
+    set copy [makeDirectory views_grid]
+    file copy -force [file join $::root cells] $copy
+    set fd [open [file join $copy cells variants.tcl] a]
+    puts $fd "enamel::variant ccpair {$entry}"
+    close $fd
+    return [file join $copy cells views.tcl]
+}
+
+test views-5 {a finger half a grid step off has no views} -body {
+    set script [views_with {type n w 8.02 l 1 f 8 pattern abba}]
+    list [catch {exec tclsh $script --ports ccpair_n_w8p02_l1_f8_abba} output] $output
+} -cleanup {
+    removeDirectory views_grid
+} -result {1 {views.tcl: ccpair_n_w8p02_l1_f8_abba: A width per finger = 1.0025 um is off the 0.005 um grid}}
+
+test views-6 {a finger on the grid has views} -body {
+    set script [views_with {type n w 8.04 l 1 f 8 pattern abba}]
+    exec tclsh $script --ports ccpair_n_w8p04_l1_f8_abba
+} -cleanup {
+    removeDirectory views_grid
+} -result {DA DB GA GB S VSS}
+
 cleanupTests

@@ -4,10 +4,9 @@
 
 # Closed tap ring around the inner box x1 y1 x2 y2. Type p is a substrate
 # (p-tap) ring, type n an n-tap ring inside an n-well that also covers the
-# inner box. Returns the outer box of everything drawn.
+# inner box. Returns the outer box of everything drawn, implants included.
 proc enamel::ring {type net x1 y1 x2 y2} {
     variable ring_width
-    variable well_overlap
     switch -- $type {
         p {set tap psd; set tapc psc}
         n {set tap nsd; set tapc nsc}
@@ -51,10 +50,10 @@ proc enamel::ring {type net x1 y1 x2 y2} {
         enamel::rect mcon {*}$cut
     }
 
-    set outer [list $ox1 $oy1 $ox2 $oy2]
+    set margin [expr {[enamel::ring_margin $type] - $w}]
+    set outer [list [expr {$ox1 - $margin}] [expr {$oy1 - $margin}] \
+                    [expr {$ox2 + $margin}] [expr {$oy2 + $margin}]]
     if {$type eq "n"} {
-        set outer [list [expr {$ox1 - $well_overlap}] [expr {$oy1 - $well_overlap}] \
-                        [expr {$ox2 + $well_overlap}] [expr {$oy2 + $well_overlap}]]
         enamel::rect nwell {*}$outer
     }
 
@@ -64,14 +63,16 @@ proc enamel::ring {type net x1 y1 x2 y2} {
     return $outer
 }
 
-# Distance from the inner box to the outline
+# Distance from the inner box to the outline. Magic writes the tap implant
+# 0.125 um past the tap, and the n-well covers the n-tap by 0.18 um.
 proc enamel::ring_margin {type} {
     variable ring_width
     variable well_overlap
+    variable implant_overlap
     if {$type eq "n"} {
         return [expr {$ring_width + $well_overlap}]
     }
-    return $ring_width
+    return [expr {$ring_width + $implant_overlap}]
 }
 
 # Padding that makes the outline x1 y1 x2 y2 a whole number of grid steps,

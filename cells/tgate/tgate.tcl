@@ -15,13 +15,7 @@ proc tgate::check {params} {
     set params [enamel::check tgate $params]
     dict with params {}
     foreach side {wn wp} {
-        set wf [expr {double([set $side]) / $f}]
-        if {$wf < $enamel::min_w_finger - 1e-9} {
-            error "tgate: finger width $side/f = [format %.3f $wf] is below the kit minimum $enamel::min_w_finger um"
-        }
-        if {abs([enamel::snap $wf] - $wf) > 1e-9} {
-            error "tgate: finger width $side/f = $wf is off the $enamel::mfg_grid um grid"
-        }
+        enamel::finger_width tgate $side/f [set $side] $f
     }
     return $params
 }
@@ -44,6 +38,7 @@ proc tgate::draw {name params} {
     set gap 0.6
     set pmargin [enamel::ring_margin p]
     set nmargin [enamel::ring_margin n]
+    set ymargin [expr {max($pmargin, $nmargin)}]
 
     set regions {}
     for {set j 0} {$j <= $f} {incr j} {
@@ -62,8 +57,8 @@ proc tgate::draw {name params} {
     set p_x0  [expr {$p_ix1 + $space}]
     set p_exit [expr {$p_x0 + $length + 0.5}]
     set p_ix2 [expr {$p_exit + 0.16 + $space}]
-    lassign [enamel::fit_outline [expr {$n_ix1 - $pmargin}] [expr {$iy1 - $pmargin}] \
-        [expr {$p_ix2 + $nmargin}] [expr {$iy2 + $nmargin}]] pad_x pad_y dx dy
+    lassign [enamel::fit_outline [expr {$n_ix1 - $pmargin}] [expr {$iy1 - $ymargin}] \
+        [expr {$p_ix2 + $nmargin}] [expr {$iy2 + $ymargin}]] pad_x pad_y dx dy
     foreach var {n_ix1 n_ix2 p_ix1 p_ix2 p_x0 n_exit p_exit} {
         set $var [expr {[set $var] + $dx}]
     }
@@ -120,5 +115,6 @@ proc tgate::draw {name params} {
     # Rings
     enamel::ring p VSS $n_ix1 $iy1 $n_ix2 $iy2
     enamel::ring n VDD $p_ix1 $iy1 $p_ix2 $iy2
+    enamel::outline [expr {$ox2 - $ox1}] [expr {$iy2 + $ymargin}]
     return $name
 }
