@@ -444,6 +444,21 @@ test float-6 {sine and sequence helpers} -body {
         [model::sequence {apply {{k} {expr {$k / 10.0}}}} 3]
 } -result {4 0.500000 -0.500000 {0.0 0.1 0.2}}
 
+# At x = 0 the first v2 is exactly 0. With Cx2 = C2 and an offset of 1/4
+# the first v2 at x = 1/4 is exactly 1/4 as well.
+test float-7 {a state equal to the offset decides 0, as in the exact model} -body {
+    set offset [model::settings -form delaying -cx2 1 -offset 1/4]
+    list [join [dict get [model::simulate $delaying {0 0 0 0}] bits] ""] [model::code $delaying 4 0] \
+        [join [dict get [model::simulate $offset {0.25 0.25 0.25 0.25}] bits] ""] [model::code $offset 4 1/4]
+} -result {0110 0110 0111 0111}
+
+# The exact loop repeats 0110 at x = 0. The fifth v2 is 0 again, but the
+# floating-point loop holds 5.6e-17 there and decides 1, which is the code
+# of neither bin next to x = 0 (01100110 below, 10011001 above).
+test float-8 {known miss, a later tie at x = 0 is decided by rounding} -body {
+    list [join [dict get [model::simulate $delaying [lrepeat 8 0]] bits] ""] [model::code $delaying 8 0]
+} -result {01101001 01100110}
+
 # ============================================================================
 # Missing and garbled inputs
 # ============================================================================
