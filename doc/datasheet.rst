@@ -6,7 +6,7 @@ enamel-kit datasheet
 
 Each primitive is drawn by a Magic Tcl generator inside its own closed guard ring, and each size used by a block is a named variant with its own xschem schematic and symbol. All devices are nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um.
 
-The variants drawn so far are listed below, with the area that sign-off reports for each outline.
+The outline of every cell is the box from the origin to its far corner, a whole number of 0.46 um steps each way, and every layer lies inside it, implants and wells included. Each generator sets it as the abutment box, which Magic writes on the boundary layer 235/4, and ``make layouts`` fails when cells/outline.py finds a layer outside it. The variants drawn so far are listed below with the area of that outline, which the outline check and sign-off report alike (``make signoff`` at commit afa06e6).
 
 .. list-table::
    :header-rows: 1
@@ -18,22 +18,24 @@ The variants drawn so far are listed below, with the area that sign-off reports 
      - Ports
    * - tgate_wn112_wp112_l0p35_f14
      - input sampling switch
-     - 275.5
+     - 286.1
      - A B EN ENB VDD VSS
    * - tgate_wn2_wp2_l0p35_f1
      - CMFB and reset switch
-     - 40.0
+     - 44.0
      - A B EN ENB VDD VSS
    * - ccpair_p_w48_l0p35_f8_abba
      - OTA input pair
-     - 153.6
+     - 194.7
      - DA DB GA GB S VDD
    * - ccpair_n_w32_l1_f8_abba
      - comparator input pair
-     - 213.6
+     - 242.7
      - DA DB GA GB S VSS
 
-The widths are totals per device (tgate) or per side of the pair (ccpair), and f is the number of fingers. In a pair the two ends carry one dummy finger each with its gate tied to the rail.
+The widths are totals per device (tgate) or per side of the pair (ccpair), and f is the number of fingers.
+
+A pair is drawn as two rows of fingers. The lower row is the upper one turned by 180 degrees about the cell centre with A and B exchanged, so side B, with every strap, bus and join, is the exact image of side A. Each row holds an ABBA group of each device, so both devices have their centroid at the centre of the cell in both directions. The source bus runs between the rows, the drain buses run above and below them, and the gate and drain joins of side A run on the left and those of side B on the right. Each row ends in a dummy finger with its gate tied to the rail, four in all. The pattern abba therefore needs f to be a multiple of 8 and abab a multiple of 4.
 
 The figures in this section come from the characterisation decks in benches/char, run from build/char with ngspice-45 (for example ``ngspice -b ../../benches/char/tgate_ron.sp``) on 2026-12-23 against the schematic devices with drawn junction areas. They size the primitives only. The blocks that use them are judged by their own benches.
 
@@ -227,3 +229,36 @@ The code test leaves the comparator 10 mV at its narrowest decision, so its inpu
 The product sigma x sqrt(WL) stays between 7.5 and 8.3 mV um, so the deck follows area scaling as a hand calculation expects. From the 8 / 1 pair it predicts 1.34 mV for 32 / 1, against 1.46 mV drawn from the samples. The comparator pair is 32 / 1 um per side in eight fingers, with a pair sigma of 1.46 mV at tt and 1.38 mV at ss_hot, or 4.4 mV at 3 sigma before the latch adds its share.
 
 Fingers of 1 um by 1 um cannot be simulated with mismatch. In the tt_mm corner their draws give a negative Dsub and Pclm, and ngspice stops on the BSIM4 parameter check. No variant uses that size.
+
+1.4 Symmetry of the matched pairs after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A difference between the two sides of a pair after extraction is a systematic offset that no mismatch run shows. In the comparator's StrongARM latch the input pair discharges its two drain nodes, and a difference of capacitance dC between them moves the decision by about (dC/C)(I/gm) at the input. With I/gm of at most 75 mV, a limit of 1 % of the node capacitance keeps this under 0.75 mV, which is half the pair sigma of section 1.3 and under a tenth of the narrowest code decision of 10 mV. Every matched net is therefore held to 1 %: its total capacitance, its coupling to every other net against the coupling of its partner to the partner of that net (DA to GA against DB to GB, DA to GB against DB to GA), each in percent of the larger total of the two, and the junction area and perimeter of its devices.
+
+``make symmetry`` extracts each pair with ``signoff extract`` and runs cells/symmetry.tcl on the netlist, and ``make signoff`` fails when a figure is over the limit. The table gives the figures of the run at commit afa06e6. Every coupling of side A equals that of side B to the printed digit, so every difference is 0.00 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Variant
+     - DA, DB total (fF)
+     - GA, GB total (fF)
+     - drain to own gate (fF)
+     - drain to rail (fF)
+     - largest difference (%)
+   * - ccpair_n_w32_l1_f8_abba
+     - 9.643
+     - 9.816
+     - 2.878
+     - 2.671
+     - 0.00
+   * - ccpair_p_w48_l0p35_f8_abba
+     - 12.712
+     - 7.144
+     - 2.533
+     - 2.670
+     - 0.00
+
+The earlier one-row drawing of the comparator pair had DA at 0.73 fF to VSS against 2.03 fF for DB, which the check reads as 14.1 % of the drain total (tests/symmetry.test, case symmetry-8). The two rows cost area. The comparator pair grew from 213.6 um2 to 242.7 um2 and the OTA pair from 153.6 um2 to 194.7 um2, each the area of the box that holds every layer.
+

@@ -4,7 +4,7 @@ Design review
 1. Findings of the first review
 -------------------------------
 
-The plan of the modulator was reviewed once before any design work, in three passes: ordinary operation, limits and mode changes, and budgets. The twelve findings are kept below with the failing case, the fix taken into the plan and the test or run that must cover each. A finding stays open until that test or run exists in this repository and passes.
+The plan of the modulator was reviewed once before any design work, in three passes: ordinary operation, limits and mode changes, and budgets. The twelve findings are kept below with the failing case, the fix taken into the plan and the test or run that must cover each. A finding stays open until that test or run exists in this repository and passes. The figures of the failing cases are those of the plan's review, worked with the kit's models and small numeric models, and were not run again here unless a run of this project is named.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - Status
    * - R1
      - Switched-capacitor CMFB on the first-stage NMOS loads is positive feedback
-     - A capacitive CMFB does not invert and the path from the NMOS load gates to the output does not invert either. dVocm/dVctl was +283 V/V to +292 V/V at the three corners, and the closed loop took both outputs to 1.2 V within 1 us.
+     - A capacitive CMFB does not invert and the path from the NMOS load gates to the output does not invert either. The plan's review simulated dVocm/dVctl at +283 V/V to +292 V/V at the three corners, and the closed loop took both outputs to 1.2 V within 1 us.
      - blocks ota_gain, ota_pm and sndr
      - The CMFB acts on the gates of the second-stage PMOS loads, and the first stage sets its own common mode.
      - ota_loop reports the sign and phase margin of the common-mode loop at three corners
@@ -28,14 +28,14 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - The first integrator used 96 % of the OTA output window at -6 dBFS
      - With a1 = 0.5 a peak of 2.24 reference units swings 0.263 V to 0.937 V per side against a window of 0.25 V to 0.95 V, and a window 17 mV narrower dropped the model's SNDR under 70 dB.
      - little margin on sndr
-     - a1 = 0.4 (Cf1 = 2.5 pF) and g = 1/5, which use 77 % and 72 % of the window
-     - make model prints the state peaks (model report section 4), the sizing script prints both swing margins (81 mV and 97 mV per side, sizing report section 4), and ota_loop reports the gain at 0.25 V and 0.95 V
+     - a1 = 0.4 and g = 1/5, so Cf1 = Cs1 / 0.4, which the sizing report sets at 2.0 pF
+     - make model prints the state peaks (model report section 4, tests/run.test), make sizing prints both swing margins (sizing report section 4), and ota_loop reports the gain at 0.25 V and 0.95 V
      - swing covered by make sizing, ota_loop open
    * - R3
      - The code test left the comparator 6.25 mV at its narrowest decision
      - With g = 1/8 the first decision in the bins next to zero is g x 0.6 V / 12. A comparator that only meets the 20 mV row (sigma 6.7 mV) exceeds that on 35 % of dies.
      - margin on dc_codes
-     - g = 1/5 gives 10 mV. The comparator input pair ccpair_n_w32_l1_f8_abba has a pair sigma of 1.46 mV at tt, 4.4 mV at 3 sigma before the latch adds its share (datasheet section 1.3).
+     - g = 1/5 gives 10 mV, and the comparator input pair ccpair_n_w32_l1_f8_abba is sized for a 3 sigma offset well under it (datasheet section 1.3).
      - comp_offset at three corners, and the code-test yield over 40 mismatch samples outside CI. The code generator prints the least comparator input of every bin (10 mV next to zero, model report section 2).
      - least decision covered by make model, comp_offset and the yield open
    * - R4
@@ -54,7 +54,7 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - open
    * - R6
      - A nulling transmission gate at mid-rail collapses the phase margin when cold
-     - A gate held on at 0.59 V goes from 10 kOhm at tt to 196 kOhm at ss and -40 C (357 kOhm at 1.14 V), which cuts Cc out and leaves 18 to 23 degrees.
+     - The plan's review found a gate held on at 0.59 V going from 10 kOhm at tt to 196 kOhm at ss and -40 C (357 kOhm at 1.14 V), which cuts Cc out and leaves 18 to 23 degrees.
      - blocks ota_pm at the crossing
      - plain Miller compensation with no nulling gate, the right-half-plane zero above 140 MHz
      - ota_loop at three corners and at the ss, -40 C, 1.14 V crossing
@@ -68,7 +68,7 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - open
    * - R8
      - The CI time did not close
-     - A 153-transistor deck took 143 timepoints a clock at 1.3 ms each. Ten long runs of 4,096 clocks came to 63 to 125 minutes on two cores, and trnoise at 1 ns multiplied the timepoints by 6.9.
+     - The plan's review timed a 153-transistor calibration deck at 143 timepoints a clock and 1.3 ms each. Ten long runs of 4,096 clocks came to 63 to 125 minutes on two cores, and trnoise at 1 ns multiplied the timepoints by 6.9.
      - blocks the 60-minute CI limit
      - short form of 2,048 clocks, SNDR faults on a tt-only row, one trnoise sample a clock away from the edges, a measured budget under 50 minutes
      - the CI time recorded in the README, and a 100-clock timing run of the extracted modulator
@@ -77,7 +77,7 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - The settling term with the real gm costs 20 dB
      - Eq. 5 with gm = 62 uS (pfet lvt at 4 uA, ss_hot), Cs1 = 1 pF and an 8 uA slew current gives 57 dB.
      - margin on sndr
-     - OTA 1 tail of 16 uA (gm about 88 uS, 83 dB). The OTA input pair ccpair_p_w48_l0p35_f8_abba gives 126 uS per device at 8 uA and ss_hot (datasheet section 1.2).
+     - OTA 1 tail of 16 uA (gm about 88 uS). The gm of the OTA input pair ccpair_p_w48_l0p35_f8_abba at 8 uA and ss_hot is given in datasheet section 1.2.
      - the sizing script prints Eq. 5 with gm and slew current as inputs (sizing report section 3), first estimates until ota_settle gives its own
      - Eq. 5 covered by make sizing, ota_settle open
    * - R10
@@ -85,11 +85,11 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - The loop model gives 84.9 dB in band at -6 dBFS (82.9 dB at N = 4096), not 88 dB.
      - minor
      - budget total restated as about 79 dB
-     - make model prints 85.1 dB at -6 dBFS against 94.2 dB from Eq. 1 (model report section 5), and make sizing takes it as an input
+     - make model prints the in-band SNDR against Eq. 1 (model report section 5), and make sizing takes it as an input
      - covered
    * - R11
      - MIM area about twice the estimate
-     - Per-unit metal3 bottom plates, rule capm.11 (1.34 um) and metal3 routing give a unit pitch of 7.8 um by 11 um, and about 230 units with dummies.
+     - In the plan's review, per-unit metal3 bottom plates, rule capm.11 (1.34 um) and metal3 routing gave a unit pitch of 7.8 um by 11 um, and the count came to about 230 units with dummies.
      - margin on area
      - area restated as about 40,000 um2 of 80,000 um2, recounted from drawn units before the modulator layout
      - the area row and a floor-plan count in the modulator layout
@@ -98,9 +98,9 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - Input switches at mid-rail are weak when cold
      - A 2/0.35 gate at 0.6 V is 17 kOhm at tt and 210 kOhm at ss and -40 C, so a 10 ns time constant on 1 pF needs 40 um to 90 um per device.
      - margin at the crossing
-     - The input sampling switch tgate_wn112_wp112_l0p35_f14 is sized at the ss, -40 C, 1.14 V crossing, at most 8.64 kOhm there and 8.97 ns on 1 pF (datasheet section 1.1).
-     - switch resistance run at the crossing, recorded in the datasheet
-     - open
+     - The input sampling switch tgate_wn112_wp112_l0p35_f14 is sized at the ss, -40 C, 1.14 V crossing (datasheet section 1.1).
+     - switch resistance run at the crossing (tgate_ron.sp), recorded in datasheet section 1.1
+     - covered
 
 2. Cases of the second review
 -----------------------------
@@ -118,7 +118,7 @@ A second reading of the plan and the specification found the four cases below. E
      - Pending key
    * - S1
      - Reset leaves an offset-dependent charge on the integrators
-     - During RST the OTA runs open loop against the reset switches. With 1 mV of offset, a first-stage gain near 30 and gm2 = 300 uS each output drives about 4.5 uA into its switch, so even 1 kOhm leaves 9 mV on Cf2 against a 10 mV narrowest decision. dc_codes runs without mismatch and would not see it. The small switch tgate_wn2_wp2_l0p35_f1 is 17.1 kOhm at 0.6 V and tt (datasheet section 1.1), so 4.5 uA would leave about 77 mV.
+     - During RST the OTA runs open loop against the reset switches. With 1 mV of offset, a first-stage gain near 30 and gm2 = 300 uS, each output drives 1 mV x 30 x 300 uS / 2 = 4.5 uA into its switch, so even 1 kOhm leaves 9 mV on Cf2 against a 10 mV narrowest decision. dc_codes runs without mismatch and would not see it. The small switch tgate_wn2_wp2_l0p35_f1 at 0.6 V and tt (datasheet section 1.1) would leave about 77 mV.
      - Both OTA output branches are off while RST is high, so that only VCM sets the output plates. sdm_codes runs on the schematic with OTA mismatch before the layout starts.
      - plan:case:reset_offset
    * - S2
@@ -137,12 +137,58 @@ A second reading of the plan and the specification found the four cases below. E
      - .noise of the OTA in its integrating network, flicker included, integrated to 20 kHz at three corners, with that power added to the sdm_fft noise source
      - plan:case:ota_flicker
 
-3. Sizing of the first primitives
+3. Findings of the review of the plan's changes
+-----------------------------------------------
+
+The plan was changed for the four cases above, for the load cases of the OTA and for the sizing now in this project (Cs1 0.8 pF, Cf1 2.0 pF), and was reviewed again. The five findings below are the review's, with its figures. Each is covered once its test or run exists here and passes, and until then it stands in signoff/pending under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 22 14 12
+
+   * - Id
+     - Finding
+     - Failing case
+     - Covered by
+     - Status
+     - Pending key
+   * - T1
+     - No short form of 2048 clocks keeps both harmonics in band
+     - With a Hann window DC takes bins 0 and 1 and every tone three bins, so the tone needs bin 3 or above while its third harmonic must end by bin 8. No bin does both.
+     - fft.py takes any N from 2048 whose tone bin is coprime with N, with tests at N = 2560 and the tone at bin 3 (tests/fft.test). sdm_fft must then print the bins of the tone and both harmonics at N = 2560.
+     - fft.py covered, sdm_fft open
+     - plan:case:fft_short_form
+   * - T2
+     - CI time does not close at the measured cost a clock
+     - At 0.24 s a clock for 153 transistors and about 0.48 s for 300, the long transients alone take 122 core-minutes, or 61 minutes on two cores before comp_offset, DRC, LVS and the tests.
+     - the 100-clock timing run of the extracted modulator, which must show at most 0.35 s a clock, and the CI time recorded in the README
+     - open
+     - plan:case:ci_time
+   * - T3
+     - OTA offset breaks the code test on mismatched dies
+     - An offset of OTA 2 reaches the comparator as (1 + 0.9k) times itself after k clocks. A charge model breaks a code at 5.3 mV of OTA 2 offset, 11.4 mV of OTA 1 offset or 10 mV of comparator offset, so a pfet pair sigma of 3.1 mV to 3.8 mV loses about one die in five.
+     - the code-yield run over 40 mismatch samples outside CI, and the loop model's prediction from the measured sigmas, both printed in the datasheet
+     - open
+     - plan:case:yield_prediction
+   * - T4
+     - The flicker budget leaves out the first-stage NMOS loads
+     - An nfet_01v8_lvt load at 8 uA adds 14 uV (8/2 um) to 26 uV (4/1 um) in band, referred to the input, which takes the budget from 78.5 dB to between 77.3 dB and 75.3 dB.
+     - the OTA noise run at three corners, split into pair, loads and the rest, with its total in the sizing budget
+     - open
+     - plan:case:load_flicker
+   * - T5
+     - A small reset switch cannot discharge Cf in time while the OTA outputs are off
+     - The small switch tgate_wn2_wp2_l0p35_f1, at its resistance at ss, -40 C and 1.14 V (datasheet section 1.1), discharges 2.0 pF with a time constant of 0.82 us, 26 clocks to reach 1 mV, so a RST of two clocks leaves 0.30 V on Cf1.
+     - the OTA reset bench at three corners and the crossing, the least RST width in the datasheet, and sdm_codes at the crossing
+     - open
+     - plan:case:reset_switch
+
+4. Sizing of the first primitives
 ---------------------------------
 
-The first variants were sized with R3, R9 and R12 in mind, from the characterisation decks whose figures stand in section 1 of the datasheet. The input sampling switch needs 112 um per device rather than the 40 um to 90 um first estimated. The OTA input pair gives more gm than the 88 uS assumed, and its length is kept at 0.35 um for the headroom of the tail source at the crossing. The comparator pair needs 32 um by 1 um per side, four times the area first drawn, because the kit's mismatch models give about 7.6 mV um for sigma x sqrt(WL). None of these runs closes a finding, because each finding is covered only by the bench of the finished block.
+The first variants were sized with R3, R9 and R12 in mind, from the characterisation decks whose figures stand in section 1 of the datasheet. The input sampling switch needs 112 um per device rather than the 40 um to 90 um first estimated. The OTA input pair gives more gm than the 88 uS assumed, and its length is kept at 0.35 um for the headroom of the tail source at the crossing. The comparator pair needs 32 um by 1 um per side, four times the area first drawn, because the kit's mismatch models give about 7.6 mV um for sigma x sqrt(WL). Only the switch resistance run at the crossing closes a finding (R12). The other findings are covered only by the bench of the finished block.
 
-4. Findings of the project's own runs
+5. Findings of the project's own runs
 -------------------------------------
 
 The runs of this project found the case below, which no review had named. It is recorded here and stands in signoff/pending until the bench that it concerns is built.

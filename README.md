@@ -4,14 +4,20 @@ enamel-kit is a library of matched SKY130 analog layout primitives on one pin an
 
 ## 1. Commands
 
-Two commands cover the project. Both run from the repository root.
+The project has two commands, both run from the repository root. `make signoff` builds and signs off, and `make test` tests.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | draws every layout with Magic, netlists every schematic with xschem, then runs `signoff run signoff/enamel.toml` |
+| `make signoff` | draws every layout with Magic and checks its outline, netlists every schematic with xschem, checks the extracted symmetry of the matched pairs, then runs `signoff run signoff/enamel.toml` |
 | `make test` | runs the project's own tests (tcltest) and ends with a line `N passed, N failed` |
-| `make sizing` | prints the noise budget against OSR and the capacitor picks (doc/sizing.rst) |
-| `make model` | prints the published code tables, the DC-input codes and the loop model's state ranges and SNDR (doc/model.rst) |
+
+Three more targets print reports.
+
+| Command | What it prints |
+|---|---|
+| `make symmetry` | the extracted capacitance of side A against side B of every matched pair (datasheet section 1.4), also run by `make signoff` |
+| `make sizing` | the noise budget against OSR and the capacitor picks (doc/sizing.rst) |
+| `make model` | the published code tables, the DC-input codes and the loop model's state ranges and SNDR (doc/model.rst) |
 
 `bash .ci/run` is what CI runs: it installs what a fresh machine lacks, runs both commands and prints signoff/pending.
 
@@ -40,7 +46,7 @@ The flow needs the tools below on PATH, and the sky130A kit under `$PDK_ROOT` (d
 | netgen | LVS (called by signoff) |
 | xschem | schematics, symbols and netlists |
 | ngspice | benches and characterisation decks |
-| klayout | DRC (called by signoff) |
+| klayout | DRC (called by signoff) and the outline check of every built cell |
 | tclsh with tcltest | generators' checks, sizing, loop model and the test suite |
 | python3 with numpy | benches/fft.py |
 
@@ -58,7 +64,8 @@ The conventions are the following.
 
 | Item | Rule |
 |---|---|
-| outline | the outer edge of the outermost ring or n-well, at the origin, a whole number of 0.46 um steps in each direction |
+| outline | the abutment box from the origin (layer 235/4 in GDS), a whole number of 0.46 um steps in each direction, holding every layer, implants and wells included |
+| matched sides | side B of a matched primitive, with all its wiring, is side A turned by 180 degrees about the cell centre |
 | signal pins | metal2, 0.3 um wide and 0.46 um long, reaching the outline |
 | supply pins | metal1 on the ring, VSS on a substrate ring, VDD on an n-well ring |
 | pin names | upper case, as in the port lists above |
