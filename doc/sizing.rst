@@ -131,7 +131,7 @@ Review finding R9 asked for Eq. 5 at given OTA figures. The table below gives it
      - 16
      - 107.7
 
-The finding gave 57 dB and 83 dB for these two cases at Cs1 = 1 pF without showing how Eq. 5 was read for the differential circuit. At 1 pF this script's reading gives 66.6 dB and 89.0 dB, and Eq. 5 taken once with the whole differential swing gives 61.1 dB and 86.9 dB. Every reading agrees with the finding that 62 uS and 8 uA fall short and that 88 uS and 16 uA clear the target. The input pair of datasheet section 1.2 gives 126 uS per device at 8 uA and ss_hot, so the tail can stay at 16 uA with gm to spare. The ota_settle bench replaces these inputs once it exists.
+The finding gave 57 dB and 83 dB for these two cases at Cs1 = 1 pF without showing how Eq. 5 was read for the differential circuit. ``make sizing`` prints both cases at 1 pF as well. There the script's reading, per half and times 4, gives 66.6 dB and 89.0 dB, and Eq. 5 taken once with the whole differential swing gives 61.1 dB and 86.9 dB. Every reading agrees with the finding that 62 uS and 8 uA fall short and that 88 uS and 16 uA clear the target. The input pair of datasheet section 1.2 gives 126 uS per device at 8 uA and ss_hot, so the tail can stay at 16 uA with gm to spare. The ota_settle bench replaces these inputs once it exists.
 
 4. Integrator swing
 -------------------

@@ -5,6 +5,8 @@
 namespace eval budget {
     variable boltzmann 1.380649e-23
     variable pi        [expr {acos(-1)}]
+    variable holding   0
+    variable held      ""
 }
 
 # ============================================================================
@@ -34,6 +36,19 @@ proc budget::fraction {name value} {
     set value [positive $name $value]
     if {$value > 1} {
         error "$name: $value must be at most 1"
+    }
+    return $value
+}
+
+# Range check, both ends included
+proc budget::within {name value low high {unit ""}} {
+    set value [number $name $value]
+    set shown [string trim "$value $unit"]
+    if {$value < [number "$name low end" $low]} {
+        error "$name: $shown must be at least $low"
+    }
+    if {$value > [number "$name high end" $high]} {
+        error "$name: $shown must be at most $high"
     }
     return $value
 }
@@ -78,11 +93,18 @@ proc budget::thermal {kelvin cs m} {
 
 # K_int of Eq. 5, in V2
 proc budget::k_int {isr gm cs cf vpp} {
+    return [expr {pow(10, [k_int_db $isr $gm $cs $cf $vpp] / 10.0)}]
+}
+
+# K_int in dB re 1 V2. Its exponential overflows when gm is large against
+# the slew current, so it is formed in logarithms.
+proc budget::k_int_db {isr gm cs cf vpp} {
     set isr [positive I_SR $isr]
     set gm [positive gm $gm]
     set ratio [expr {[positive Cs $cs] / [positive Cf $cf]}]
     set exponent [expr {2.0 * $vpp * $ratio * $gm / ($isr * (1 + $ratio)) - 1}]
-    return [expr {pow($isr / $gm, 2) * pow(1 + $ratio, 2) * exp($exponent) / 3.0}]
+    return [expr {20 * log10($isr / $gm) + 20 * log10(1 + $ratio)
+                  + 10 * $exponent / log(10) - 10 * log10(3.0)}]
 }
 
 # Eq. 5, in-band settling noise in dB re 1 V2. It is formed in logarithms
@@ -90,8 +112,8 @@ proc budget::k_int {isr gm cs cf vpp} {
 proc budget::settling_db {isr gm cs cf vpp f0 m} {
     set m [positive M $m]
     set f0 [positive f0 $f0]
-    set k [k_int $isr $gm $cs $cf $vpp]
-    return [expr {10 * log10($k / $m) - 10 * $gm / (2.0 * $f0 * $m * $cs) / log(10)}]
+    set k [k_int_db $isr $gm $cs $cf $vpp]
+    return [expr {$k - 10 * log10($m) - 10 * $gm / (2.0 * $f0 * $m * $cs) / log(10)}]
 }
 
 # Eq. 6, in-band jitter noise in V2
@@ -152,9 +174,17 @@ proc budget::total {args} {
     return $sum
 }
 
-# Sum of powers given in dB, in dB
+# Sum of powers given in dB, in dB. The largest level is taken out before
+# the powers are formed, because levels of some thousand dB, as Eq. 5 gives
+# at low M, leave the range of a double.
 proc budget::power_sum {levels} {
-    return [db [total {*}[lmap level $levels {expr {pow(10, $level / 10.0)}}]]]
+    if {![llength $levels]} {
+        error "power sum: no levels"
+    }
+    set levels [lmap level $levels {number "power sum" $level}]
+    set largest [tcl::mathfunc::max {*}$levels]
+    set sum [total {*}[lmap level $levels {expr {pow(10, ($level - $largest) / 10.0)}}]]
+    return [expr {$largest + [db $sum]}]
 }
 
 # Per-side swing of a state peak in reference units, against the window
@@ -177,13 +207,38 @@ proc budget::swing {peak gain vref vcm low high} {
 # ============================================================================
 
 proc budget::line {format args} {
-    puts [format $format {*}$args]
+    write [format $format {*}$args]
 }
 
 proc budget::rule {title} {
-    puts ""
-    puts $title
-    puts [string repeat - [string length $title]]
+    write ""
+    write $title
+    write [string repeat - [string length $title]]
+}
+
+proc budget::write {text} {
+    variable holding
+    variable held
+    if {$holding} {
+        append held $text \n
+    } else {
+        puts $text
+    }
+}
+
+# Output is held from hold to release, so that a run that stops with an
+# error prints none of its report
+proc budget::hold {} {
+    variable holding 1
+    variable held ""
+}
+
+proc budget::release {} {
+    variable holding
+    variable held
+    puts -nonewline $held
+    set holding 0
+    set held ""
 }
 
 # ============================================================================

@@ -54,9 +54,42 @@ set defaults {
     cs-max       4e-12
 }
 
+# Accepted ranges, both ends included. Voltages stay within the 1.2 V
+# supply. The other ranges reach far past the design values and are there to
+# refuse a wrong exponent, which could run a search without end or scale a
+# figure beyond the reach of the equations.
+set ranges {
+    vrefp        0        1.2      V
+    vrefn        0        1.2      V
+    vcm          0        1.2      V
+    window-low   0        1.2      V
+    window-high  0        1.2      V
+    f0           100      10e6     Hz
+    temperature  -273.15  200      C
+    jitter       1e-15    1e-9     s
+    quant-snr    0        200      dB
+    flicker      1e-9     1e-2     V
+    gm           1e-7     0.1      S
+    isr          1e-9     0.1      A
+    gm-over-id   1        40       /V
+    u1-peak      0        100      {}
+    u2-peak      0        100      {}
+    unit         1e-15    10e-12   F
+    unit-area    0.1      1e5      um2
+    margin       0        40       dB
+    cs-max       1e-15    100e-12  F
+}
+
+# M and quant-m stay within the octaves that the tables print
+set m_range {16 8192}
+
+# Cs1 candidates searched, at most
+set most_units 10000
+
 proc usage {} {
     global defaults
-    set text "usage: tclsh sizing/sizing.tcl \[--paper|--design\] \[--name value ...\]\n"
+    set text "usage: tclsh sizing/sizing.tcl \[--paper\] \[--design\] \[--name value ...\]\n"
+    append text "  with neither run named, both are run\n"
     foreach {name value} $defaults {
         append text [format "  --%-12s %s\n" $name $value]
     }
@@ -64,14 +97,14 @@ proc usage {} {
 }
 
 proc parse {arguments} {
-    global defaults
+    global defaults ranges m_range most_units
     set options $defaults
-    dict set options runs {paper design}
+    set runs {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments flag]
         switch -- $flag {
-            --paper  { dict set options runs paper; continue }
-            --design { dict set options runs design; continue }
+            --paper  { lappend runs paper; continue }
+            --design { lappend runs design; continue }
             --help   { puts -nonewline [usage]; exit 0 }
         }
         set name [string range $flag 2 end]
@@ -84,6 +117,13 @@ proc parse {arguments} {
         set arguments [lassign $arguments value]
         dict set options $name $value
     }
+    if {![llength $runs]} {
+        set runs {paper design}
+    }
+    dict set options runs [lmap run {paper design} {
+        if {$run ni $runs} continue
+        set run
+    }]
 
     # Checks on every design input
     foreach name {vrefp vrefn vcm f0 fs jitter quant-m flicker gm isr gm-over-id
@@ -97,40 +137,105 @@ proc parse {arguments} {
         dict set options $name [budget::fraction $name [dict get $options $name]]
     }
     dict set options kelvin [budget::kelvin [dict get $options temperature]]
+    dict set options temperature [budget::number temperature [dict get $options temperature]]
+
+    # Ranges, then the order of references and window around VCM
+    foreach {name low high symbol} $ranges {
+        budget::within $name [dict get $options $name] $low $high $symbol
+    }
+    budget::within quant-m [dict get $options quant-m] {*}$m_range
+    dict with options {}
+    if {$vrefp <= $vrefn} {
+        error "vrefp: $vrefp V must be above vrefn"
+    }
+    if {${window-low} >= $vcm} {
+        error "window-low: ${window-low} V must be under vcm"
+    }
+    if {${window-high} <= $vcm} {
+        error "window-high: ${window-high} V must be above vcm"
+    }
+
+    # The sampling rate fixes M
+    set ratio [expr {$fs / (2 * $f0)}]
+    budget::within "fs / (2 f0)" $ratio {*}$m_range
+    if {abs($ratio - round($ratio)) > 1e-9} {
+        error "fs / (2 f0) = $ratio is not a whole number"
+    }
+    dict set options oversampling [expr {int(round($ratio))}]
+
+    # Cs1 candidates, bounded by count
+    set units [expr {int(floor(${cs-max} / $unit * (1 + 1e-9)))}]
+    if {$units > $most_units} {
+        error "cs-max: ${cs-max} F is $units units of $unit F, more than the $most_units searched"
+    }
+    cs_candidates $options
 
     # Least Cf2 in units for which Cu2, Cx2 and Cd2 are whole units too
-    set a1 [dict get $options a1]
-    set g [dict get $options g]
     dict set options cf2-units [budget::whole_units [list [expr {$g / $a1}] $g] 1000]
-    if {[dict get $options margin] < 0} {
-        error "margin: [dict get $options margin] dB must be at least 0"
-    }
-    if {[dict get $options vrefp] <= [dict get $options vrefn]} {
-        error "vrefp: [dict get $options vrefp] V must be above vrefn"
-    }
-    if {[dict get $options window-low] < 0} {
-        error "window-low: [dict get $options window-low] V must be at least 0"
+
+    if {"design" in [dict get $options runs]} {
+        dict set options sndr-min [limit $limits sndr]
+        dict set options stretch-min [limit $limits sndr_stretch]
     }
     return $options
 }
 
-# Minimum of one [[spec]] row of the limits file
+# Minimum of one [[spec]] row of the limits file. A row ends at the next
+# table header of any kind.
 proc limit {path row} {
     if {[catch {open $path} fd]} {
         error "limits: cannot read $path"
     }
     set text [read $fd]
     close $fd
-    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
-        if {![regexp -line {^\s*name\s*=\s*"([^"]*)"} $block -> name] || $name ne $row} {
+
+    set blocks {}
+    set inside 0
+    foreach text_line [split $text \n] {
+        if {[regexp {^\s*\[} $text_line]} {
+            set inside [regexp {^\s*\[\[\s*spec\s*\]\]\s*(#.*)?$} $text_line]
+            if {$inside} {
+                lappend blocks ""
+            }
             continue
         }
-        if {![regexp -line {^\s*min\s*=\s*([^\s#]+)\s*(#.*)?$} $block -> value]} {
+        if {$inside} {
+            lset blocks end "[lindex $blocks end]$text_line\n"
+        }
+    }
+
+    set values {}
+    foreach block $blocks {
+        if {![regexp -line {^\s*name\s*=\s*"([^"]*)"\s*(#.*)?$} $block -> name] || $name ne $row} {
+            continue
+        }
+        set mins [regexp -all -inline -line {^\s*min\s*=.*$} $block]
+        if {![llength $mins]} {
             error "limits: row $row has no min"
         }
-        return [budget::number "limits: $row min" $value]
+        if {[llength $mins] > 1} {
+            error "limits: row $row has more than one min"
+        }
+        regexp {^\s*min\s*=([^#]*)(#.*)?$} [lindex $mins 0] -> value
+        lappend values [budget::number "limits: $row min" [string trim $value]]
     }
-    error "limits: no row $row in $path"
+    if {![llength $values]} {
+        error "limits: no row $row in $path"
+    }
+    if {[llength $values] > 1} {
+        error "limits: row $row appears [llength $values] times in $path"
+    }
+    return [lindex $values 0]
+}
+
+# Report line whose every figure must be finite
+proc line {format args} {
+    foreach value $args {
+        if {[string is double -strict $value] && [string match -nocase *n* $value]} {
+            error "figure $value is not finite in '[string trim [format $format {*}$args]]'"
+        }
+    }
+    budget::line $format {*}$args
 }
 
 # ============================================================================
@@ -160,7 +265,7 @@ proc paper_run {} {
     }
 
     budget::rule "Run 1: Table 1 of the comparison paper, noise power in dB re 1 V2"
-    budget::line "%6s %10s %9s %9s %9s %9s %9s  %s" M "fs (MHz)" quant thermal settling jitter total largest
+    line "%6s %10s %9s %9s %9s %9s %9s  %s" M "fs (MHz)" quant thermal settling jitter total largest
     set names {quantisation thermal settling jitter}
     set thermal_first ""
     set thermal_last ""
@@ -172,7 +277,7 @@ proc paper_run {} {
             set thermal_last $m
         }
         set row [list $m [expr {2 * $f0 * $m / 1e6}] {*}$terms [budget::power_sum $terms] $largest]
-        budget::line "%6d %10.2f %9.1f %9.1f %9.1f %9.1f %9.1f  %s" {*}$row
+        line "%6d %10.2f %9.1f %9.1f %9.1f %9.1f %9.1f  %s" {*}$row
     }
 
     # Edges of the -89 dB range, between octaves, on a log scale of M
@@ -194,16 +299,16 @@ proc paper_run {} {
     }}} 4 13]
 
     budget::rule "Run 1 against the paper's statements"
-    budget::line "%-52s %s" "thermal noise largest, octaves of M" "$thermal_first to $thermal_last"
-    budget::line "%-52s %.1f" "quantisation equals thermal noise at M" [expr {pow(2, $crossing)}]
-    budget::line "%-52s %.1f to %.1f" "total at or under -89 dB for M from" $lower $upper
-    budget::line "%-52s %.1f dB" "Eq. 1 at M = 256" [budget::snr_ideal $bits $order 256]
-    budget::line "%-52s %.1f dB" "Eq. 1 at M = 256 at the -9 dB input" [expr {[budget::snr_ideal $bits $order 256] - 9}]
-    budget::line "%-52s %.1f dB" "total at M = 256 against a full-scale sine" \
+    line "%-52s %s" "thermal noise largest, octaves of M" "$thermal_first to $thermal_last"
+    line "%-52s %.1f" "quantisation equals thermal noise at M" [expr {pow(2, $crossing)}]
+    line "%-52s %.1f to %.1f" "total at or under -89 dB for M from" $lower $upper
+    line "%-52s %.1f dB" "Eq. 1 at M = 256" [budget::snr_ideal $bits $order 256]
+    line "%-52s %.1f dB" "Eq. 1 at M = 256 at the -9 dB input" [expr {[budget::snr_ideal $bits $order 256] - 9}]
+    line "%-52s %.1f dB" "total at M = 256 against a full-scale sine" \
         [expr {[budget::db [expr {$vpp * $vpp / 8.0}]] - [budget::power_sum [paper_terms 256]]}]
-    budget::line "%-52s %s" "paper, Fig. 6" "thermal noise dominant for 128 < M < 256"
-    budget::line "%-52s %s" "paper, section 4" "-89 dB met for M from 64 to 362"
-    budget::line "%-52s %s" "paper, Fig. 5" "101 dB behavioural SNR at M = 256"
+    line "%-52s %s" "paper, Fig. 6" "thermal noise dominant for 128 < M < 256"
+    line "%-52s %s" "paper, section 4" "-89 dB met for M from 64 to 362"
+    line "%-52s %s" "paper, Fig. 5" "101 dB behavioural SNR at M = 256"
 }
 
 # ============================================================================
@@ -242,9 +347,10 @@ proc meets {options target m cs} {
 
 # Cs1 counts for which Cf1 = Cs1 / a1 is a whole number of units too
 proc cs_candidates {options} {
+    global most_units
     dict with options {}
     set counts {}
-    for {set count 1} {$count * $unit <= ${cs-max} * (1 + 1e-9)} {incr count} {
+    for {set count 1} {$count <= $most_units && $count * $unit <= ${cs-max} * (1 + 1e-9)} {incr count} {
         set feedback [expr {$count / $a1}]
         if {abs($feedback - round($feedback)) < 1e-9} {
             lappend counts $count
@@ -288,17 +394,11 @@ proc settling_snr {options m cs gm isr} {
 
 proc design_run {options} {
     dict with options {}
-    set binding [limit $limits sndr]
-    set stretch [limit $limits sndr_stretch]
+    set binding ${sndr-min}
+    set stretch ${stretch-min}
     set target [expr {$binding + $margin}]
     set vref [expr {$vrefp - $vrefn}]
-
-    # The sampling rate fixes M
-    set m [expr {$fs / (2 * $f0)}]
-    if {abs($m - round($m)) > 1e-9} {
-        error "fs / (2 f0) = $m is not a whole number"
-    }
-    set m [expr {int(round($m))}]
+    set m $oversampling
 
     set count [pick_cs $options $target $m]
     if {$count eq ""} {
@@ -313,8 +413,8 @@ proc design_run {options} {
     set snr [design_snr $options $m $cs]
 
     budget::rule "Run 2: this design at [format %.0f $kelvin] K, SNR at -6 dBFS in dB, Cs1 = [format %.3f [expr {$cs / 1e-12}]] pF"
-    budget::line "%-44s %s" "binding row, margin, target" "$binding dB + $margin dB = $target dB"
-    budget::line "%6s %10s %9s %9s %9s %9s %9s %9s %9s" M "fs (MHz)" quant kT/C second jitter settling flicker total
+    line "%-44s %s" "binding row, margin, target" "$binding dB + $margin dB = $target dB"
+    line "%6s %10s %9s %9s %9s %9s %9s %9s %9s" M "fs (MHz)" quant kT/C second jitter settling flicker total
     set octaves {}
     for {set octave 16} {$octave <= 8192} {set octave [expr {2 * $octave}]} {
         lappend octaves $octave
@@ -324,7 +424,7 @@ proc design_run {options} {
             lappend row [dict get $each $name]
         }
         lappend row [design_snr $options $octave $cs]
-        budget::line "%6d %10.2f %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f" {*}$row
+        line "%6d %10.2f %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f" {*}$row
     }
     set least_m [budget::least $octaves [list apply {{options target cs m} {
         meets $options $target $m $cs
@@ -334,56 +434,84 @@ proc design_run {options} {
     }
 
     budget::rule "Run 2: picks"
-    budget::line "%-44s %d (fs = %.2f MHz)" "M = fs / 2 f0" $m [expr {$fs / 1e6}]
-    budget::line "%-44s %s" "least M in octaves that meets the target" $least_m
-    budget::line "%-44s %d units, %.3f pF" "Cs1, the least that meets the target" $count [expr {$cs / 1e-12}]
-    budget::line "%-44s %d units, %.3f pF" "Cf1 = Cs1 / a1" [expr {round($cf / $unit)}] [expr {$cf / 1e-12}]
+    line "%-44s %d (fs = %.2f MHz)" "M = fs / 2 f0" $m [expr {$fs / 1e6}]
+    line "%-44s %s" "least M in octaves that meets the target" $least_m
+    line "%-44s %d units, %.3f pF" "Cs1, the least that meets the target" $count [expr {$cs / 1e-12}]
+    line "%-44s %d units, %.3f pF" "Cf1 = Cs1 / a1" [expr {round($cf / $unit)}] [expr {$cf / 1e-12}]
     foreach {name ratio} [list Cf2 1 "Cu2 = (g / a1) Cf2" [expr {$g / $a1}] "Cx2 = g Cf2" $g "Cd2 = g Cf2" $g] {
         set units [expr {round($ratio * ${cf2-units})}]
-        budget::line "%-44s %d units, %.3f pF" $name $units [expr {$units * $unit / 1e-12}]
+        line "%-44s %d units, %.3f pF" $name $units [expr {$units * $unit / 1e-12}]
     }
-    budget::line "%-44s %.1f dB, %.1f dB over the binding row" "total at -6 dBFS" $snr [expr {$snr - $binding}]
+    line "%-44s %.1f dB, %.1f dB over the binding row" "total at -6 dBFS" $snr [expr {$snr - $binding}]
     set signal [expr {pow($vref / 2.0, 2) / 2.0}]
     foreach {name label} {quantisation "quantisation, loop model" ktc "kT/C, Eq. 4 doubled"
                           second "second integrator" jitter "jitter, Eq. 6"
                           settling "settling, Eq. 5 per half, times 4" flicker "OTA 1 flicker, input pair only"} {
-        budget::line "%-44s %.2f uV rms" $label [expr {sqrt($signal * pow(10, -[dict get $terms $name] / 10.0)) / 1e-6}]
+        line "%-44s %.2f uV rms" $label [expr {sqrt($signal * pow(10, -[dict get $terms $name] / 10.0)) / 1e-6}]
     }
 
     # OTA needs for the settling term, kept 10 dB under the target's noise
     set allowance [expr {$target + 10}]
-    set gm_needed [budget::bisect [list apply {{options m cs isr allowance gm} {
+    set gm_low 1e-6
+    set gm_high 1e-2
+    set by_gm [list apply {{options m cs isr allowance gm} {
         expr {[settling_snr $options $m $cs $gm $isr] - $allowance}
-    }} $options $m $cs $isr $allowance] 1e-6 1e-2]
+    }} $options $m $cs $isr $allowance]
     set knee [expr {$vref * $a1 * $gm / (1 + $a1)}]
+    set isr_low 1e-9
+    set by_isr [list apply {{options m cs gm allowance isr} {
+        expr {[settling_snr $options $m $cs $gm $isr] - $allowance}
+    }} $options $m $cs $gm $allowance]
+    set at_gm "at gm = [format %.0f [expr {$gm / 1e-6}]] uS"
+
     budget::rule "Run 2: OTA 1 for the settling term (at least $allowance dB)"
-    budget::line "%-44s %.1f uS at I_SR = %.1f uA" "least gm" [expr {$gm_needed / 1e-6}] [expr {$isr / 1e-6}]
-    budget::line "%-44s %.1f MHz" "gm / (2 pi Cs1) at that gm" [expr {$gm_needed / (2 * $budget::pi * $cs) / 1e6}]
-    budget::line "%-44s %.1f MHz" "gm / (2 pi Cs1) at gm = [format %.0f [expr {$gm / 1e-6}]] uS" [expr {$gm / (2 * $budget::pi * $cs) / 1e6}]
-    if {[settling_snr $options $m $cs $gm $knee] < $allowance} {
-        budget::line "%-44s %s" "least I_SR at gm = [format %.0f [expr {$gm / 1e-6}]] uS" "none up to [format %.1f [expr {$knee / 1e-6}]] uA"
+    if {[{*}$by_gm $gm_low] >= 0} {
+        line "%-44s %.1f uS or less at I_SR = %.1f uA" "least gm" [expr {$gm_low / 1e-6}] [expr {$isr / 1e-6}]
+    } elseif {[{*}$by_gm $gm_high] < 0} {
+        line "%-44s none from %.1f to %.1f uS at I_SR = %.1f uA" "least gm" \
+            [expr {$gm_low / 1e-6}] [expr {$gm_high / 1e-6}] [expr {$isr / 1e-6}]
     } else {
-        set isr_needed [budget::bisect [list apply {{options m cs gm allowance isr} {
-            expr {[settling_snr $options $m $cs $gm $isr] - $allowance}
-        }} $options $m $cs $gm $allowance] 1e-9 $knee]
-        budget::line "%-44s %.2f uA" "least I_SR at gm = [format %.0f [expr {$gm / 1e-6}]] uS" [expr {$isr_needed / 1e-6}]
+        set gm_needed [budget::bisect $by_gm $gm_low $gm_high]
+        line "%-44s %.1f uS at I_SR = %.1f uA" "least gm" [expr {$gm_needed / 1e-6}] [expr {$isr / 1e-6}]
+        line "%-44s %.1f MHz" "gm / (2 pi Cs1) at that gm" [expr {$gm_needed / (2 * $budget::pi * $cs) / 1e6}]
     }
-    budget::line "%-44s %.1f uA" "I_SR where K_int is least" [expr {$knee / 1e-6}]
+    line "%-44s %.1f MHz" "gm / (2 pi Cs1) $at_gm" [expr {$gm / (2 * $budget::pi * $cs) / 1e6}]
+    if {[{*}$by_isr $knee] < 0} {
+        line "%-44s %s" "least I_SR $at_gm" "none up to [format %.1f [expr {$knee / 1e-6}]] uA"
+    } elseif {[{*}$by_isr $isr_low] >= 0} {
+        line "%-44s %.3f uA or less" "least I_SR $at_gm" [expr {$isr_low / 1e-6}]
+    } else {
+        set isr_needed [budget::bisect $by_isr $isr_low $knee]
+        line "%-44s %.2f uA" "least I_SR $at_gm" [expr {$isr_needed / 1e-6}]
+    }
+    line "%-44s %.1f uA" "I_SR where K_int is least" [expr {$knee / 1e-6}]
 
     # Review finding R9, the settling term at given OTA figures
     budget::rule "Run 2: Eq. 5 at given OTA 1 figures (review finding R9)"
-    budget::line "%10s %10s %12s" "gm (uS)" "I_SR (uA)" "SNR (dB)"
+    line "%10s %10s %12s" "gm (uS)" "I_SR (uA)" "SNR (dB)"
     foreach {gm_case isr_case} [list 62e-6 8e-6 $gm $isr] {
-        budget::line "%10.1f %10.1f %12.1f" [expr {$gm_case / 1e-6}] [expr {$isr_case / 1e-6}] \
+        line "%10.1f %10.1f %12.1f" [expr {$gm_case / 1e-6}] [expr {$isr_case / 1e-6}] \
             [settling_snr $options $m $cs $gm_case $isr_case]
     }
 
+    # The same cases at the finding's own Cs1, read per half and once
+    set finding_cs 1e-12
+    budget::rule "Run 2: Eq. 5 at Cs1 = 1 pF, the capacitor of review finding R9"
+    line "%10s %10s %12s %12s" "gm (uS)" "I_SR (uA)" "halves (dB)" "whole (dB)"
+    foreach {gm_case isr_case} [list 62e-6 8e-6 $gm $isr] {
+        set whole [budget::settling_db $isr_case $gm_case $finding_cs [expr {$finding_cs / $a1}] \
+            [expr {2 * $vref}] $f0 $m]
+        line "%10.1f %10.1f %12.1f %12.1f" [expr {$gm_case / 1e-6}] [expr {$isr_case / 1e-6}] \
+            [settling_snr $options $m $finding_cs $gm_case $isr_case] [expr {[budget::db $signal] - $whole}]
+    }
+    line %s "The halves column is Eq. 5 per half times 4, the whole column Eq. 5 once on the differential swing."
+
     # Review finding R2, swing of both integrators per side
     budget::rule "Run 2: integrator swing per side (review finding R2)"
-    budget::line "%-12s %8s %8s %10s %10s %8s %12s" integrator peak gain "low (V)" "high (V)" used "margin (mV)"
+    line "%-12s %8s %8s %10s %10s %8s %12s" integrator peak gain "low (V)" "high (V)" used "margin (mV)"
     foreach {name peak gain} [list 1 ${u1-peak} $a1 2 ${u2-peak} $g] {
         set swing [budget::swing $peak $gain $vref $vcm ${window-low} ${window-high}]
-        budget::line "%-12s %8.2f %8.3f %10.3f %10.3f %7.0f%% %12.0f" $name $peak $gain \
+        line "%-12s %8.2f %8.3f %10.3f %10.3f %7.0f%% %12.0f" $name $peak $gain \
             [dict get $swing low] [dict get $swing high] [expr {100 * [dict get $swing used]}] \
             [expr {1000 * [dict get $swing margin]}]
     }
@@ -392,21 +520,21 @@ proc design_run {options} {
     budget::rule "Run 2: the $stretch dB stretch row at M = $m"
     set area [expr {2 * ($count + round($cf / $unit)) * ${unit-area}}]
     set tail [expr {2 * $gm / ${gm-over-id}}]
-    budget::line "%-44s %.3f pF, OTA 1 tail %.1f uA, MIM %.0f um2" "binding pick" [expr {$cs / 1e-12}] [expr {$tail / 1e-6}] $area
+    line "%-44s %.3f pF, OTA 1 tail %.1f uA, MIM %.0f um2" "binding pick" [expr {$cs / 1e-12}] [expr {$tail / 1e-6}] $area
     foreach {label wanted} [list "stretch with margin" [expr {$stretch + $margin}] "stretch without margin" $stretch] {
         set count_stretch [budget::least [cs_candidates $options] [list apply {{options wanted m cs count} {
             set larger [expr {$count * [dict get $options unit]}]
             meets [scaled $options $larger $cs] $wanted $m $larger
         }} $options $wanted $m $cs]]
         if {$count_stretch eq ""} {
-            budget::line "%-44s %s" $label "no Cs1 up to [format %.2f [expr {${cs-max} / 1e-12}]] pF reaches [format %.1f $wanted] dB"
+            line "%-44s %s" $label "no Cs1 up to [format %.2f [expr {${cs-max} / 1e-12}]] pF reaches [format %.1f $wanted] dB"
             continue
         }
         set area_stretch [expr {2 * ($count_stretch + round($count_stretch / $a1)) * ${unit-area}}]
-        budget::line "%-44s %.3f pF, OTA 1 tail %.1f uA, MIM %.0f um2" $label \
+        line "%-44s %.3f pF, OTA 1 tail %.1f uA, MIM %.0f um2" $label \
             [expr {$count_stretch * $unit / 1e-12}] [expr {$count_stretch * $unit / $cs * $tail / 1e-6}] $area_stretch
     }
-    puts "The OTA 1 tail is 2 gm / (gm / ID), and MIM counts Cs1 and Cf1 of both halves at their pitch."
+    line %s "The OTA 1 tail is 2 gm / (gm / ID), and MIM counts Cs1 and Cf1 of both halves at their pitch."
 }
 
 # ============================================================================
@@ -416,12 +544,14 @@ proc design_run {options} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         set options [parse $argv]
+        budget::hold
         if {"paper" in [dict get $options runs]} {
             paper_run
         }
         if {"design" in [dict get $options runs]} {
             design_run $options
         }
+        budget::release
     } message]} {
         puts stderr "sizing: $message"
         exit 1

@@ -1,0 +1,25 @@
+# ----------------------------------------------------------------------------
+# limits_commented_table.toml : sndr min commented out, a table after it
+# ----------------------------------------------------------------------------
+
+kind = "analog"
+kit  = "sky130"
+
+[[spec]]
+name   = "sndr"
+figure = "sdm_fft.sndr_db"
+# min  = 70
+unit   = "dB"
+cell   = "sdm"
+
+[bench]
+name = "sdm_fft"
+min  = 30
+
+[[spec]]
+name    = "sndr_stretch"
+figure  = "sdm_fft.sndr_db"
+min     = 80
+unit    = "dB"
+cell    = "sdm"
+stretch = true
