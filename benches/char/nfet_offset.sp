@@ -10,8 +10,21 @@ nfet_offset
 
 .control
 set num_threads=1
-set rndseed=20261223
-setcs kit = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+
+* Seed with setseed, because set rndseed does not reach the agauss draws of
+* the model library in ngspice-45, and those then change from run to run.
+setseed 20261223
+
+* Kit from PDK_ROOT, /opt/pdk when unset or empty
+* An unset PDK_ROOT also prints "no such variable" before the default is
+* taken. A kit that is not there stops ngspice with exit code 1 at the first
+* .end, before any figure is printed.
+setcs root = "$PDK_ROOT"
+strcmp given "$root" ""
+if $given = 0
+  setcs root = "/opt/pdk"
+end
+setcs kit = "$root/sky130A/libs.tech/combined/sky130.lib.spice"
 
 * ============================================================================
 * Conditions and sizes

@@ -5,11 +5,22 @@ pfet_gm
 
 * The netlist is built with circbyline so that the model corner can change
 * inside one run. The kit path is set with setcs and passed in quotes
-* because ngspice folds control lines to lower case (sky130A).
+* because ngspice folds other control lines to lower case, which would turn
+* PDK_ROOT into pdk_root and sky130A into sky130a.
 
 .control
 set num_threads=1
-setcs kit = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+
+* Kit from PDK_ROOT, /opt/pdk when unset or empty
+* An unset PDK_ROOT also prints "no such variable" before the default is
+* taken. A kit that is not there stops ngspice with exit code 1 at the first
+* .end, before any figure is printed.
+setcs root = "$PDK_ROOT"
+strcmp given "$root" ""
+if $given = 0
+  setcs root = "/opt/pdk"
+end
+setcs kit = "$root/sky130A/libs.tech/combined/sky130.lib.spice"
 
 * ============================================================================
 * Conditions and sizes

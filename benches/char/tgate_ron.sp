@@ -5,11 +5,22 @@ tgate_ron
 
 * The netlist is built with circbyline so that the model corner can change
 * inside one run. The kit path is set with setcs and passed in quotes
-* because ngspice folds control lines to lower case (sky130A).
+* because ngspice folds other control lines to lower case, which would turn
+* PDK_ROOT into pdk_root and sky130A into sky130a.
 
 .control
 set num_threads=1
-setcs kit = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+
+* Kit from PDK_ROOT, /opt/pdk when unset or empty
+* An unset PDK_ROOT also prints "no such variable" before the default is
+* taken. A kit that is not there stops ngspice with exit code 1 at the first
+* .end, before any figure is printed.
+setcs root = "$PDK_ROOT"
+strcmp given "$root" ""
+if $given = 0
+  setcs root = "/opt/pdk"
+end
+setcs kit = "$root/sky130A/libs.tech/combined/sky130.lib.spice"
 
 * ============================================================================
 * Conditions and sizes
@@ -30,6 +41,9 @@ set fingers  = ( 8  8  8  8  8  8  8  12 14  16  16  1 1 )
 let sizes    = 13
 
 let step     = 1m
+let edge     = 1m
+let low      = 0.6 - edge / 2
+let high     = 0.6 + edge / 2
 
 let c = 1
 while c <= conditions
@@ -69,8 +83,8 @@ while c <= conditions
       let k = k + 1
     end
 
-* Settling of the two chosen switches onto their loads
-    circbyline vstep s 0 pulse(0.59 0.61 10n 0.1n 0.1n 1 2)
+* Settling of the two chosen switches onto their loads, centred on 0.6 V
+    circbyline vstep s 0 pulse($&low $&high 10n 0.1n 0.1n 1 2)
     circbyline xs1 s o1 vdd 0 tgate wn=112 wp=112 nf=14
     circbyline cs1 o1 0 1p
     circbyline xs2 s o2 vdd 0 tgate wn=2 wp=2 nf=1
@@ -103,13 +117,20 @@ while c <= conditions
 * Time constant of the chosen switches
 * ============================================================================
 
-* A 20 mV step at 0.6 V is small enough that the switch stays linear, so the
-* time to 63 % is the time constant and a second measure of Ron.
+* The step is 1 mV, the same as the DC step and small against the 20 mV
+* thermal voltage at -40 C, so the switch stays linear and the time to 63 %
+* is the time constant. Time runs from the middle of the 0.1 ns input edge.
+* Reltol is tightened for this run only, because the default tolerance at
+* 0.6 V is 0.6 mV, more than half the step.
+  option reltol = 1e-6
   tran 0.05n 400n
-  meas tran cross1 when v(o1) = 0.602642 rise = 1
-  meas tran cross2 when v(o2) = 0.602642 rise = 1
-  let tau1 = (cross1 - 10n) / 1n
-  let tau2 = (cross2 - 10n) / 1n
+  option reltol = 1e-3
+  let rise1 = (v(o1) - low) / edge
+  let rise2 = (v(o2) - low) / edge
+  meas tran cross1 when rise1 = 0.632121 rise = 1
+  meas tran cross2 when rise2 = 0.632121 rise = 1
+  let tau1 = (cross1 - 10.05n) / 1n
+  let tau2 = (cross2 - 10.05n) / 1n
   echo "tau_ns.{$name}.n112p112f14_1pf = $&tau1"
   echo "tau_ns.{$name}.n2p2f1_100ff = $&tau2"
 
