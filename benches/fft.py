@@ -34,7 +34,10 @@ def read_samples(path):
             continue
         if not NUMBER.fullmatch(text):
             fail(f"{path}:{number}: '{text}' is not one number")
-        values.append(float(text))
+        value = float(text)
+        if not math.isfinite(value):
+            fail(f"{path}:{number}: '{text}' is not finite")
+        values.append(value)
     if not values:
         fail(f"{path}: no samples")
 
@@ -46,12 +49,12 @@ def read_samples(path):
     return samples
 
 
-def decibel(numerator, denominator):
-    if denominator == 0:
-        return math.inf
-    if numerator == 0:
+# Ratios are taken as differences of logarithms to avoid an overflow when
+# a large signal meets a small noise
+def decibel(power):
+    if power == 0:
         return -math.inf
-    return 10 * math.log10(numerator / denominator)
+    return 10 * math.log10(power)
 
 
 # ============================================================================
@@ -67,8 +70,8 @@ parser = argparse.ArgumentParser(
 parser.error = fail
 parser.add_argument("input", help="samples or bits (0/1, -1/+1), one a line, # starts a comment line")
 parser.add_argument("--fs",         type=float, required=True, help="sampling rate in Hz")
-parser.add_argument("--n",          type=int,   required=True, help="FFT points, a power of two from 2048")
-parser.add_argument("--bin",        type=int,   required=True, help="tone bin, odd, under the band edge")
+parser.add_argument("--n",          type=int,   required=True, help="FFT points, at least 2048")
+parser.add_argument("--bin",        type=int,   required=True, help="tone bin, coprime with N, under the band edge")
 parser.add_argument("--band",       type=float, required=True, help="band edge in Hz, at most fs/2")
 parser.add_argument("--skip",       type=int,   default=64,    help="samples dropped after reset (64)")
 parser.add_argument("--full-scale", type=float, default=1.0,   help="amplitude of a 0 dBFS sine (1.0)")
@@ -76,20 +79,31 @@ parser.add_argument("--window",     choices=["rect", "hann"], default="rect",
                     help="rect (default), or hann with every tone taken as its bin and both neighbours")
 options = parser.parse_args()
 
+for name in ("fs", "band", "full_scale"):
+    value = getattr(options, name)
+    if not math.isfinite(value):
+        fail(f"--{name.replace('_', '-')} {value:g} must be finite")
+
 n = options.n
-if n < 2048 or n & (n - 1):
-    fail(f"--n {n} must be a power of two of at least 2048")
+if n < 2048:
+    fail(f"--n {n} must be at least 2048")
 if not options.fs > 0:
     fail(f"--fs {options.fs:g} must be above 0")
 if not 0 < options.band <= options.fs / 2:
     fail(f"--band {options.band:g} must be above 0 and at most fs/2 = {options.fs / 2:g}")
 
 # Forgive a rounding error of a billionth of a bin, so that a band edge that
-# falls on a bin in decimal keeps that bin.
-edge = math.floor(options.band * n / options.fs + 1e-9)
+# falls on a bin in decimal keeps that bin. The ratio is taken first because
+# band x N can overflow.
+edge = math.floor(options.band / options.fs * n + 1e-9)
+
+# A tone bin sharing a factor with N repeats within N / gcd samples, so the
+# record would hold fewer than N distinct phases of the tone
 tone = options.bin
-if tone < 1 or tone % 2 == 0:
-    fail(f"--bin {tone} must be odd and at least 1")
+if tone < 1:
+    fail(f"--bin {tone} must be at least 1")
+if math.gcd(tone, n) != 1:
+    fail(f"--bin {tone} shares the factor {math.gcd(tone, n)} with --n {n}")
 if tone >= edge:
     fail(f"--bin {tone} must be under the band edge bin {edge}")
 if options.window == "hann" and tone < 3:
@@ -98,6 +112,31 @@ if options.skip < 0:
     fail(f"--skip {options.skip} must be 0 or above")
 if not options.full_scale > 0:
     fail(f"--full-scale {options.full_scale:g} must be above 0")
+
+# ============================================================================
+# Bins
+# ============================================================================
+
+lobe = 1 if options.window == "hann" else 0
+
+
+def spread(k):
+    return {j for j in range(k - lobe, k + lobe + 1) if 1 <= j <= edge}
+
+
+harmonics = []
+for order in (2, 3):
+    k = order * tone % n
+    k = min(k, n - k)
+    if 1 <= k <= edge:
+        harmonics.append(k)
+
+band = range(1, edge + 1)
+signal_bins = spread(tone)
+distortion_bins = set().union(*[spread(k) for k in harmonics]) - signal_bins
+noise_bins = [k for k in band if k not in signal_bins and k not in distortion_bins]
+if not noise_bins:
+    fail(f"no bin up to the band edge bin {edge} is left for noise")
 
 samples = read_samples(options.input)
 if len(samples) < options.skip + n:
@@ -113,17 +152,24 @@ if len(samples) < options.skip + n:
 record = samples[options.skip:options.skip + n]
 if options.window == "hann":
     shape = np.hanning(n + 1)[:n]
-    lobe = 1
 else:
     shape = np.ones(n)
-    lobe = 0
-power = 2 * np.abs(np.fft.rfft(record * shape)) ** 2 / (n * np.sum(shape ** 2))
+
+# The mean seen through the window is taken out first, because Hann spreads
+# DC over bins 0 and 1, and an offset would then read as noise in bin 1. It
+# changes bins 0 and 1 only, and a coherent tone on bin 2 or above has no
+# such mean. The plain mean would undo the window's cancellation of the step
+# at the ends of a bitstream record.
+with np.errstate(over="ignore", invalid="ignore"):
+    offset = np.sum(record * shape) / np.sum(shape)
+    power = 2 * np.abs(np.fft.rfft((record - offset) * shape)) ** 2 / (n * np.sum(shape ** 2))
+if not np.all(np.isfinite(power)):
+    fail(f"{options.input}: the power overflows, largest sample {np.max(np.abs(record)):g}")
+
+# Only an even N has a bin at fs/2
 power[0] /= 2
-power[n // 2] /= 2
-
-
-def spread(k):
-    return {j for j in range(k - lobe, k + lobe + 1) if 1 <= j <= edge}
+if n % 2 == 0:
+    power[n // 2] /= 2
 
 
 # A tone is read over its bin and, with Hann, both neighbours
@@ -131,23 +177,13 @@ def lobe_power(k, leave=frozenset()):
     return sum(power[j] for j in spread(k) - leave)
 
 
-harmonics = []
-for order in (2, 3):
-    k = order * tone % n
-    k = min(k, n - k)
-    if 1 <= k <= edge:
-        harmonics.append(k)
-
-band = range(1, edge + 1)
-signal_bins = spread(tone)
-distortion_bins = set().union(*[spread(k) for k in harmonics]) - signal_bins
 signal = lobe_power(tone)
 distortion = sum(power[k] for k in distortion_bins)
-noise = sum(power[k] for k in band if k not in signal_bins and k not in distortion_bins)
+noise = sum(power[k] for k in noise_bins)
 if signal + distortion + noise == 0:
     fail(f"{options.input}: no power in band")
 
-sine = options.full_scale ** 2 / 2
+full_scale_db = 20 * math.log10(options.full_scale) - 10 * math.log10(2)
 tones = max(lobe_power(k) for k in band)
 spurs = max(lobe_power(k, signal_bins) for k in band if k not in signal_bins)
 
@@ -155,9 +191,18 @@ spurs = max(lobe_power(k, signal_bins) for k in band if k not in signal_bins)
 # Figures
 # ============================================================================
 
-thd = f"{decibel(distortion, signal):.2f}" if harmonics else "none_in_band"
-print(f"sndr_db = {decibel(signal, noise + distortion):.2f}")
-print(f"snr_db = {decibel(signal, noise):.2f}")
-print(f"thd_db = {thd}")
-print(f"tone_dbfs = {decibel(tones, sine):.2f}")
-print(f"spur_dbfs = {decibel(spurs, sine):.2f}")
+figures = {
+    "sndr_db":   decibel(signal) - decibel(noise + distortion),
+    "snr_db":    decibel(signal) - decibel(noise),
+    "thd_db":    decibel(distortion) - decibel(signal) if harmonics else None,
+    "tone_dbfs": decibel(tones) - full_scale_db,
+    "spur_dbfs": decibel(spurs) - full_scale_db,
+}
+
+# Every figure is checked before the first is printed
+for name, value in figures.items():
+    if value is not None and not math.isfinite(value):
+        fail(f"{options.input}: {name} comes out as {value}")
+
+for name, value in figures.items():
+    print(f"{name} = " + ("none_in_band" if value is None else f"{value:.2f}"))

@@ -22,7 +22,7 @@ proc tone_file {name args} {
     return $path
 }
 
-# The short form of sdm_fft, with bin 5 unless given
+# N = 2048, bin 5 and a 20 kHz band unless given
 proc fft_run {path args} {
     global fft_script
     exec python3 $fft_script $path --fs 5.12e6 --n 2048 --bin 5 --band 20e3 {*}$args
@@ -135,6 +135,25 @@ test fft-9 {a DC offset of 0.2 is no noise} -body {
 } -match tenth -result {36.99 36.99 none_in_band -6.02 -46.02}
 
 # ============================================================================
+# Tone and spur picks
+# ============================================================================
+
+# Each test reads the larger line at the lower bin, then at the higher bin.
+# A line of 0.25 holds 0.03125, -12.04 dBFS, and one of 0.01 holds 5e-5.
+test fft-34 {the tone pick takes the larger line on either side, rectangular} -body {
+    set lower  [tone_file tone_lower.txt  --line 3 0.5  --line 7 0.25]
+    set higher [tone_file tone_higher.txt --line 3 0.25 --line 7 0.5]
+    list {*}[fft_pick {tone_dbfs spur_dbfs} $lower --bin 3] \
+        {*}[fft_pick {tone_dbfs spur_dbfs} $higher --bin 3]
+} -match tenth -result {-6.02 -12.04 -6.02 -6.02}
+
+test fft-35 {the spur pick takes the larger line on either side, rectangular} -body {
+    set lower  [tone_file spur_lower.txt  --line 5 0.5 --line 2 0.01  --line 7 0.005]
+    set higher [tone_file spur_higher.txt --line 5 0.5 --line 2 0.005 --line 7 0.01]
+    list {*}[fft_pick {tone_dbfs spur_dbfs} $lower] {*}[fft_pick {tone_dbfs spur_dbfs} $higher]
+} -match tenth -result {-6.02 -40.00 -6.02 -40.00}
+
+# ============================================================================
 # Inputs that must read as bad
 # ============================================================================
 
@@ -213,6 +232,20 @@ test fft-hann-1 {a Hann window keeps a tone and a line apart} -body {
     exec python3 $fft_script $hann_25 --fs 5.12e6 --n 4096 --bin 5 --band 50e3 --window hann
 } -match regexp -result {sndr_db = 40\.00\nsnr_db = 40\.00\nthd_db = -[0-9.]+\ntone_dbfs = -6\.02\nspur_dbfs = -46\.02}
 
+# An offset of 0.05 would put 0.05^2 / 4 into bin 1 through the window,
+# which reads 21.70 dB, unless the mean is taken out first
+test fft-hann-7 {a DC offset under a Hann window is no noise} -body {
+    set path [tone_file hann_offset.txt --n 4096 --line 5 0.5 --line 25 0.005 --offset 0.05]
+    fft_pick {sndr_db snr_db spur_dbfs} $path --n 4096 --bin 5 --band 50e3 --window hann
+} -match tenth -result {40.00 40.00 -46.02}
+
+# The short form with an offset of 0.05: tone on bins 2 to 4, harmonics of
+# 0.0025 and 0.005 on bins 5 to 7 and 8 to 10, and bin 1 left for noise
+test fft-hann-8 {a DC offset leaves the short form unchanged} -body {
+    set path [tone_file short_offset.txt --n 2560 --line 3 0.5 --line 6 0.0025 --line 9 0.005 --offset 0.05]
+    fft_pick {sndr_db thd_db} $path --n 2560 --bin 3 --window hann
+} -match tenth -result {39.03 -39.03}
+
 test fft-hann-2 {a Hann window refuses a tone whose lobe touches DC} -body {
     fft_status $lines_2_7 --bin 1 --window hann
 } -result {1 {fft: --bin 1 must be at least 3 with a Hann window, clear of DC}}
@@ -230,17 +263,39 @@ test fft-hann-4 {Hann is steady where the rectangular window fails} -body {
     list [expr {$rect < 50}] [expr {$hann > 75}]
 } -result {1 1}
 
+# Lines 16 bins apart at N = 4096 and a 50 kHz band, as in fft-hann-1
+set hann_options {--n 4096 --band 50e3 --window hann}
+
+test fft-hann-5 {the tone pick takes the larger line on either side, Hann} -body {
+    set lower  [tone_file hann_tone_lower.txt  --n 4096 --line 5 0.5  --line 21 0.25]
+    set higher [tone_file hann_tone_higher.txt --n 4096 --line 5 0.25 --line 21 0.5]
+    list {*}[fft_pick {tone_dbfs spur_dbfs} $lower {*}$hann_options] \
+        {*}[fft_pick {tone_dbfs spur_dbfs} $higher {*}$hann_options]
+} -match tenth -result {-6.02 -12.04 -6.02 -6.02}
+
+test fft-hann-6 {the spur pick takes the larger line on either side, Hann} -body {
+    set lower  [tone_file hann_spur_lower.txt  --n 4096 --line 5 0.5 --line 20 0.01  --line 30 0.005]
+    set higher [tone_file hann_spur_higher.txt --n 4096 --line 5 0.5 --line 20 0.005 --line 30 0.01]
+    list {*}[fft_pick {tone_dbfs spur_dbfs} $lower {*}$hann_options] \
+        {*}[fft_pick {tone_dbfs spur_dbfs} $higher {*}$hann_options]
+} -match tenth -result {-6.02 -40.00 -6.02 -40.00}
+
 # ============================================================================
 # Refusals
 # ============================================================================
 
-test fft-19 {an even tone bin is refused} -body {
+test fft-19 {an even tone bin at N = 2048 is refused} -body {
     fft_status $lines_2_7 --bin 4
-} -result {1 {fft: --bin 4 must be odd and at least 1}}
+} -result {1 {fft: --bin 4 shares the factor 4 with --n 2048}}
 
 test fft-20 {tone bin 0 is refused} -body {
     fft_status $lines_2_7 --bin 0
-} -result {1 {fft: --bin 0 must be odd and at least 1}}
+} -result {1 {fft: --bin 0 must be at least 1}}
+
+# -1 shares no factor with 2048 and lies under the band edge
+test fft-36 {tone bin -1 is refused} -body {
+    fft_status $lines_2_7 --bin -1
+} -result {1 {fft: --bin -1 must be at least 1}}
 
 test fft-21 {a tone bin past the band edge is refused} -body {
     fft_status $lines_2_7 --bin 9
@@ -250,13 +305,17 @@ test fft-22 {a tone bin on the band edge is refused} -body {
     fft_status $lines_2_7 --bin 7 --band 19.9e3
 } -result {1 {fft: --bin 7 must be under the band edge bin 7}}
 
-test fft-23 {N that is no power of two is refused} -body {
+test fft-23 {N of 3000 with the tone on bin 5 is refused} -body {
     fft_status $lines_2_7 --n 3000
-} -result {1 {fft: --n 3000 must be a power of two of at least 2048}}
+} -result {1 {fft: --bin 5 shares the factor 5 with --n 3000}}
 
 test fft-24 {N of 1024 is refused} -body {
     fft_status $lines_2_7 --n 1024
-} -result {1 {fft: --n 1024 must be a power of two of at least 2048}}
+} -result {1 {fft: --n 1024 must be at least 2048}}
+
+test fft-37 {N of 2047 is refused} -body {
+    fft_status $lines_2_7 --n 2047
+} -result {1 {fft: --n 2047 must be at least 2048}}
 
 test fft-25 {a band past fs/2 is refused} -body {
     fft_status $lines_2_7 --band 2.6e6
@@ -309,5 +368,126 @@ test fft-32 {an input of zeros is refused} -body {
 test fft-33 {a bin that is no integer is refused} -body {
     fft_status $lines_2_7 --bin 5.5
 } -result {1 {fft: argument --bin: invalid int value: '5.5'}}
+
+# ============================================================================
+# Any N from 2048
+# ============================================================================
+
+# At N = 2560 a bin holds 2 kHz and the band ends at bin 10. The harmonics
+# of bin 3 on bins 6 and 9 hold 2 x 5e-7 and the other seven bins 7 x 5e-7.
+test fft-38 {white noise of 5e-7 a bin under a tone on bin 3 at N = 2560} -body {
+    set path [tone_file white_2560.txt --n 2560 --line 3 0.5 --white 0.001]
+    fft_pick $all_figures $path --n 2560 --bin 3
+} -match tenth -result {44.44 45.53 -50.97 -6.02 -60.00}
+
+# Harmonics 3.125e-6 + 1.25e-5 = 1.5625e-5 over 0.125. With Hann the tone
+# holds bins 2 to 4 and the harmonics 5 to 7 and 8 to 10.
+test fft-39 {the tone and both harmonics on their own bins at N = 2560} -body {
+    set path [tone_file hd23_2560.txt --n 2560 --line 3 0.5 --line 6 0.0025 --line 9 0.005]
+    list {*}[fft_pick {sndr_db thd_db spur_dbfs} $path --n 2560 --bin 3] \
+        {*}[fft_pick {sndr_db thd_db spur_dbfs} $path --n 2560 --bin 3 --window hann]
+} -match tenth -result {39.03 -39.03 -46.02 39.03 -39.03 -46.02}
+
+# A periodic Hann window holds a coherent tone in three bins to the last
+# rounding error. The symmetric window of N points leaks it near -85 dBFS,
+# which alone holds SNDR to 77 dB.
+test fft-40 {a Hann window leaves no floor beside a lone tone} -body {
+    set path [tone_file lone_2560.txt --n 2560 --line 3 0.5]
+    lassign [fft_pick {snr_db spur_dbfs} $path --n 2560 --bin 3 --window hann] snr spur
+    list [expr {$snr > 200}] [expr {$spur < -200}]
+} -result {1 1}
+
+test fft-41 {N of 2560 with the tone on bin 5 is refused} -body {
+    fft_status $lines_2_7 --n 2560
+} -result {1 {fft: --bin 5 shares the factor 5 with --n 2560}}
+
+# At N = 2049 the last bin, 1024, lies under fs/2 and keeps its whole power
+test fft-42 {an even tone bin at an odd N, with a line on the last bin} -body {
+    set path [tone_file odd_2049.txt --n 2049 --line 2 0.5 --line 1024 0.005]
+    fft_pick {sndr_db snr_db spur_dbfs} $path --n 2049 --bin 2 --band 2.56e6
+} -match tenth -result {40.00 40.00 -46.02}
+
+# The band ends at bin 80, with the harmonics on bins 6 and 9
+test fft-43 {N of 20480 with the tone on bin 3} -body {
+    set path [tone_file full_20480.txt --n 20480 --line 3 0.5 --line 41 0.005]
+    fft_pick {sndr_db snr_db spur_dbfs} $path --n 20480 --bin 3
+} -match tenth -result {40.00 40.00 -46.02}
+
+# ============================================================================
+# Options past their limits
+# ============================================================================
+
+test fft-44 {an infinite sampling rate is refused before any figure} -body {
+    fft_status $lines_2_7 --fs inf
+} -result {1 {fft: --fs inf must be finite}}
+
+test fft-45 {an infinite full scale is refused before any figure} -body {
+    fft_status $lines_2_7 --full-scale inf
+} -result {1 {fft: --full-scale inf must be finite}}
+
+test fft-46 {every float option must be finite} -body {
+    lmap {option value} {--fs nan --band nan --band inf --full-scale 1e999} {
+        fft_status $lines_2_7 $option $value
+    }
+} -result {{1 {fft: --fs nan must be finite}} {1 {fft: --band nan must be finite}}\
+    {1 {fft: --band inf must be finite}} {1 {fft: --full-scale inf must be finite}}}
+
+test fft-47 {a full scale of 0 or below is refused} -body {
+    list [fft_status $lines_2_7 --full-scale 0] [fft_status $lines_2_7 --full-scale -1]
+} -result {{1 {fft: --full-scale 0 must be above 0}} {1 {fft: --full-scale -1 must be above 0}}}
+
+# 0.125 over 5e-601 is 5993.98 dB, and the spur 40 dB under it
+test fft-48 {a full scale of 1e-300 still gives finite figures} -body {
+    fft_pick {tone_dbfs spur_dbfs} $lines_2_7 --full-scale 1e-300
+} -match tenth -result {5993.98 5953.98}
+
+test fft-49 {a skip of -1 is refused} -body {
+    fft_status $lines_2_7 --skip -1
+} -result {1 {fft: --skip -1 must be 0 or above}}
+
+# band x N overflows here, band / fs does not
+test fft-50 {a sampling rate of 5.12e307 with a band of 2e305} -body {
+    fft_pick {sndr_db snr_db} $lines_2_7 --fs 5.12e307 --band 2e305
+} -match tenth -result {36.99 36.99}
+
+test fft-51 {a band that leaves no bin for noise is refused} -body {
+    fft_status $white_1 --bin 1 --band 7.5e3
+} -result {1 {fft: no bin up to the band edge bin 3 is left for noise}}
+
+# Bin 4 alone is noise, 5e-7, and bins 2 and 3 the harmonics
+test fft-52 {a band that ends on bin 4 leaves bin 4 for noise} -body {
+    fft_pick {sndr_db snr_db} $white_1 --bin 1 --band 10e3
+} -match tenth -result {49.21 53.98}
+
+# ============================================================================
+# Samples out of range
+# ============================================================================
+
+# Sample 100 is on line 102, after the comment line
+test fft-53 {a sample of 1e999 is refused with its line} -body {
+    fft_status [tone_file inf_sample.txt --line 5 0.5 --replace 100 1e999]
+} -match glob -result {1 {fft: */inf_sample.txt:102: '1e999' is not finite}}
+
+test fft-54 {a sample of 1e400 among the skipped ones is refused} -body {
+    fft_status [tone_file inf_skipped.txt --line 5 0.5 --replace 10 1e400]
+} -match glob -result {1 {fft: */inf_skipped.txt:12: '1e400' is not finite}}
+
+test fft-55 {a sample of 1e200 overflows the power and is refused} -body {
+    fft_status [tone_file huge_sample.txt --line 5 0.5 --replace 100 1e200]
+} -match glob -result {1 {fft: */huge_sample.txt: the power overflows, largest sample 1e+200}}
+
+# The impulse puts 2e300 / 2048^2 in every bin, 2939.79 dB over 0.5. The
+# tone bin and each of the seven noise bins then hold the same power, and
+# SNDR is -10 log 7.
+test fft-56 {a sample of 1e150 keeps the power in range and is read} -body {
+    set path [tone_file large_sample.txt --line 5 0.5 --replace 100 1e150]
+    fft_pick {sndr_db tone_dbfs} $path
+} -match tenth -result {-8.45 2939.79}
+
+# Squared, the noise bins come near 1e-334 and underflow to zero, while the
+# tone bin near 1e-314 does not
+test fft-57 {a tone whose noise underflows to zero is refused} -body {
+    fft_status [tone_file tiny.txt --line 5 1e-160 --white 1e-170]
+} -match glob -result {1 {fft: */tiny.txt: sndr_db comes out as inf}}
 
 cleanupTests

@@ -21,6 +21,8 @@ parser.add_argument("--reset", type=float, help="value of the skipped samples")
 parser.add_argument("--modulate", choices=["pm1", "01"],
                     help="second-order 1-bit modulator output in these levels")
 parser.add_argument("--columns", type=int, default=1)
+parser.add_argument("--replace", nargs=2, action="append", default=[],
+                    metavar=("INDEX", "TEXT"), help="TEXT written as it stands for sample INDEX")
 options = parser.parse_args()
 
 # ============================================================================
@@ -71,6 +73,9 @@ elif options.modulate == "01":
     words = [f"{int(v)}" for v in signal]
 else:
     words = [f"{v:.17g}" for v in signal]
+
+for index, text in options.replace:
+    words[int(index)] = text
 
 with open(options.output, "w") as handle:
     handle.write("# tone.py output\n")
