@@ -94,7 +94,7 @@ The input sampling switch must charge Cs1 with a time constant of at most 10 ns 
      - 0.35
      - 9.99
      - 0.34
-     - 0.59
+     - 0.58
      - 464
    * - 96 / 96, 12
      - 0.35
@@ -122,12 +122,39 @@ The input sampling switch must charge Cs1 with a time constant of at most 10 ns 
      - 19.6
      - 412
      - 17.3
-     - 0.59
+     - 0.575
      - 12.3
 
-At the crossing the resistance rises by a factor of about 29 over tt, so the 40 um to 90 um per device first estimated is not enough. Equal widths of 96 um reach 10.1 kOhm, just over the target, and 112 um per device is the chosen size with 14 % margin. A wider nfet does not help, since for the same total width 64 / 128 and 96 / 96 are equal at the crossing.
+At the crossing the resistance rises by a factor of about 29 over tt, so the 40 um to 90 um per device first estimated is not enough. Equal widths of 96 um reach 10.1 kOhm, just over the 10 kOhm that 10 ns on 1 pF allows, and 112 um per device is the chosen size at 8.64 kOhm. A wider nfet does not help, since for the same total width 64 / 128 and 96 / 96 are equal at the crossing.
 
-As a second measure, the same deck steps each chosen switch by 20 mV at 0.6 V into its load and times the rise to 63 %. At the crossing, tgate_wn112_wp112_l0p35_f14 on 1 pF gives 8.97 ns against 8.28 ns from the DC resistance at 0.6 V times 1 pF, and tgate_wn2_wp2_l0p35_f1 on 100 fF gives 30.1 ns against 32.7 ns. The remaining differences come from the switch's own terminal capacitance and from the resistance changing across the step.
+As a second measure, the same deck steps each chosen switch by 1 mV into its load and times the rise to 63 % from the middle of the input edge. The step equals that of the DC measure and is small against the thermal voltage of 20 mV at -40 C, so the switch stays linear. A run with half the step moved no figure by more than 0.3 %. The table gives the time constants at the crossing against the DC resistance times the load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 16 15 15
+
+   * - Switch
+     - load
+     - step at (V)
+     - time constant (ns)
+     - R x C (ns)
+   * - tgate_wn112_wp112_l0p35_f14
+     - 1 pF
+     - 0.6
+     - 9.67
+     - 8.28
+   * - tgate_wn112_wp112_l0p35_f14
+     - Cs1 = 0.8 pF
+     - 0.59
+     - 8.45
+     - 6.91
+   * - tgate_wn2_wp2_l0p35_f1
+     - 100 fF
+     - 0.6
+     - 33.6
+     - 32.7
+
+The difference is the switch's own capacitance on its output side. At tt the DC resistance times the load plus half the terminal capacitance gives 0.375 ns against 0.379 ns measured for the input switch on 1 pF, and 1.820 ns against 1.824 ns for the small switch. On the 1 pF of the first estimate the input switch settles with 9.67 ns at 0.6 V, only 3 % under the 10 ns target, so its margin rests on Cs1 of 0.8 pF, where the worst input at the crossing settles with 8.45 ns, 15 % under the target.
 
 The small switch serves the CMFB capacitors (units near 80 fF) and the reset paths. Its 17.1 kOhm at 0.6 V and tt matters for the reset case of section 2 of the design review: any current that an OTA pushes into it during reset appears as a voltage on Cf2.
 
@@ -184,7 +211,7 @@ The noise of one device is 7.14 uV rms, so the pair adds 10.1 uV rms referred to
 1.3 Comparator input pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The code test leaves the comparator 10 mV at its narrowest decision, so its input pair is sized for a 3 sigma offset well under that. The table gives the spread of the gate-voltage difference of two diode-connected nfets at 10 uA each, from 200 pairs in the _mm model corners with the seed fixed at 20261223 (nfet_offset.sp). With 200 pairs each sigma is known to about 5 %.
+The code test leaves the comparator 10 mV at its narrowest decision, so its input pair is sized for a 3 sigma offset well under that. The table gives the spread of the gate-voltage difference of two diode-connected nfets at 10 uA each, from 200 pairs in the _mm model corners with the seed fixed at 20261223 by ``setseed`` (nfet_offset.sp). With 200 pairs each sigma is known to about 5 %.
 
 .. list-table::
    :header-rows: 1
@@ -196,44 +223,44 @@ The code test leaves the comparator 10 mV at its narrowest decision, so its inpu
      - mean at tt (mV)
      - sigma x sqrt(WL) at tt (mV um)
    * - 8 / 1, 4
-     - 2.69
-     - 2.70
-     - -0.35
-     - 7.6
-   * - 16 / 1, 4
-     - 1.90
-     - 1.83
-     - 0.06
-     - 7.6
-   * - 24 / 1, 8
-     - 1.56
-     - 1.46
-     - 0.05
-     - 7.7
-   * - 32 / 1, 8
-     - 1.46
-     - 1.38
-     - -0.08
+     - 2.92
+     - 2.85
+     - -0.13
      - 8.3
+   * - 16 / 1, 4
+     - 1.93
+     - 1.89
+     - -0.12
+     - 7.7
+   * - 24 / 1, 8
+     - 1.49
+     - 1.52
+     - 0.07
+     - 7.3
+   * - 32 / 1, 8
+     - 1.40
+     - 1.21
+     - -0.05
+     - 7.9
    * - 16 / 0.5, 4
-     - 2.66
-     - 2.77
-     - 0.19
-     - 7.5
-   * - 24 / 0.5, 8
-     - 2.32
-     - 2.18
+     - 2.76
+     - 2.53
      - -0.04
-     - 8.0
+     - 7.8
+   * - 24 / 0.5, 8
+     - 2.15
+     - 2.18
+     - 0.16
+     - 7.5
 
-The product sigma x sqrt(WL) stays between 7.5 and 8.3 mV um, so the deck follows area scaling as a hand calculation expects. From the 8 / 1 pair it predicts 1.34 mV for 32 / 1, against 1.46 mV drawn from the samples. The comparator pair is 32 / 1 um per side in eight fingers, with a pair sigma of 1.46 mV at tt and 1.38 mV at ss_hot, or 4.4 mV at 3 sigma before the latch adds its share.
+The product sigma x sqrt(WL) stays between 7.3 and 8.3 mV um, so the deck follows area scaling as a hand calculation expects. From the 8 / 1 pair it predicts 1.46 mV for 32 / 1, against 1.40 mV drawn from the samples. The comparator pair is 32 / 1 um per side in eight fingers, with a pair sigma of 1.40 mV at tt and 1.21 mV at ss_hot, or 4.2 mV at 3 sigma before the latch adds its share. An earlier run set the seed with ``set rndseed``, which does not reach the draws of the kit's mismatch models in ngspice-45, so its figures changed from run to run. The deck now seeds with ``setseed``, and two runs give the same figures.
 
 Fingers of 1 um by 1 um cannot be simulated with mismatch. In the tt_mm corner their draws give a negative Dsub and Pclm, and ngspice stops on the BSIM4 parameter check. No variant uses that size.
 
 1.4 Symmetry of the matched pairs after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A difference between the two sides of a pair after extraction is a systematic offset that no mismatch run shows. In the comparator's StrongARM latch the input pair discharges its two drain nodes, and a difference of capacitance dC between them moves the decision by about (dC/C)(I/gm) at the input. With I/gm of at most 75 mV, a limit of 1 % of the node capacitance keeps this under 0.75 mV, which is half the pair sigma of section 1.3 and under a tenth of the narrowest code decision of 10 mV. Every matched net is therefore held to 1 %: its total capacitance, its coupling to every other net against the coupling of its partner to the partner of that net (DA to GA against DB to GB, DA to GB against DB to GA), each in percent of the larger total of the two, and the junction area and perimeter of its devices.
+A difference between the two sides of a pair after extraction is a systematic offset that no mismatch run shows. In the comparator's StrongARM latch the input pair discharges its two drain nodes, and a difference of capacitance dC between them moves the decision by about (dC/C)(I/gm) at the input. With I/gm of at most 75 mV, a limit of 1 % of the node capacitance keeps this under 0.75 mV, which is about half the pair sigma of section 1.3 and under a tenth of the narrowest code decision of 10 mV. Every matched net is therefore held to 1 %: its total capacitance, its coupling to every other net against the coupling of its partner to the partner of that net (DA to GA against DB to GB, DA to GB against DB to GA), each in percent of the larger total of the two, and the junction area and perimeter of its devices.
 
 ``make symmetry`` extracts each pair with ``signoff extract`` and runs cells/symmetry.tcl on the netlist, and ``make signoff`` fails when a figure is over the limit. The table gives the figures of the run at commit afa06e6. Every coupling of side A equals that of side B to the printed digit, so every difference is 0.00 %.
 

@@ -186,7 +186,7 @@ The plan was changed for the four cases above, for the load cases of the OTA and
 4. Sizing of the first primitives
 ---------------------------------
 
-The first variants were sized with R3, R9 and R12 in mind, from the characterisation decks whose figures stand in section 1 of the datasheet. The input sampling switch needs 112 um per device rather than the 40 um to 90 um first estimated. The OTA input pair gives more gm than the 88 uS assumed, and its length is kept at 0.35 um for the headroom of the tail source at the crossing. The comparator pair needs 32 um by 1 um per side, four times the area first drawn, because the kit's mismatch models give about 7.6 mV um for sigma x sqrt(WL). Only the switch resistance run at the crossing closes a finding (R12). The other findings are covered only by the bench of the finished block.
+The first variants were sized with R3, R9 and R12 in mind, from the characterisation decks whose figures stand in section 1 of the datasheet. The input sampling switch needs 112 um per device rather than the 40 um to 90 um first estimated. The OTA input pair gives more gm than the 88 uS assumed, and its length is kept at 0.35 um for the headroom of the tail source at the crossing. The comparator pair needs 32 um by 1 um per side, four times the area first drawn, because the kit's mismatch models give 7.3 mV um to 8.3 mV um for sigma x sqrt(WL). Only the switch resistance run at the crossing closes a finding (R12). The other findings are covered only by the bench of the finished block.
 
 5. Findings of the project's own runs
 -------------------------------------

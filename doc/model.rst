@@ -91,7 +91,7 @@ The file also gives, for each bin centre, the smallest input the comparator sees
      - 520
      - 24
 
-Every other bin leaves at least 28 mV. The comparator offset must therefore stay under 10 mV at every corner, against a 3 sigma of 4.4 mV from the input pair alone (datasheet section 1.3).
+Every other bin leaves at least 28 mV. The comparator offset must therefore stay under 10 mV at every corner, against a 3 sigma of 4.2 mV at tt from the input pair alone (datasheet section 1.3).
 
 3. DOUT latency and the release of RST
 --------------------------------------

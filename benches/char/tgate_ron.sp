@@ -44,6 +44,8 @@ let step     = 1m
 let edge     = 1m
 let low      = 0.6 - edge / 2
 let high     = 0.6 + edge / 2
+let worst    = 0.59 - edge / 2
+let top      = 0.59 + edge / 2
 
 let c = 1
 while c <= conditions
@@ -89,6 +91,12 @@ while c <= conditions
     circbyline cs1 o1 0 1p
     circbyline xs2 s o2 vdd 0 tgate wn=2 wp=2 nf=1
     circbyline cs2 o2 0 100f
+
+* The input switch on Cs1 at 0.59 V, where its resistance at the crossing
+* peaks
+    circbyline vworst w 0 pulse($&worst $&top 10n 0.1n 0.1n 1 2)
+    circbyline xs3 w o3 vdd 0 tgate wn=112 wp=112 nf=14
+    circbyline cs3 o3 0 0.8p
     circbyline .end
   end
 
@@ -127,12 +135,16 @@ while c <= conditions
   option reltol = 1e-3
   let rise1 = (v(o1) - low) / edge
   let rise2 = (v(o2) - low) / edge
+  let rise3 = (v(o3) - worst) / edge
   meas tran cross1 when rise1 = 0.632121 rise = 1
   meas tran cross2 when rise2 = 0.632121 rise = 1
+  meas tran cross3 when rise3 = 0.632121 rise = 1
   let tau1 = (cross1 - 10.05n) / 1n
   let tau2 = (cross2 - 10.05n) / 1n
+  let tau3 = (cross3 - 10.05n) / 1n
   echo "tau_ns.{$name}.n112p112f14_1pf = $&tau1"
   echo "tau_ns.{$name}.n2p2f1_100ff = $&tau2"
+  echo "tau_ns.{$name}.n112p112f14_0p8pf_0p59v = $&tau3"
 
 * ============================================================================
 * Terminal capacitance at tt
