@@ -79,23 +79,20 @@ proc enamel::via1 {x y} {
                         [expr {$x + 0.16}] [expr {$y + 0.15}]
 }
 
-# Local interconnect to metal2, centred on x y, for gate straps
-proc enamel::li_to_m2 {x y} {
-    set half [expr {0.17 / 2}]
-    enamel::rect locali [expr {$x - $half}] [expr {$y - 0.165}] \
-                        [expr {$x + $half}] [expr {$y + 0.165}]
-    enamel::rect mcon   [expr {$x - $half}] [expr {$y - $half}] \
-                        [expr {$x + $half}] [expr {$y + $half}]
-    enamel::via1 $x $y
-}
-
-# Local interconnect to metal1, centred on x y, for the end of a gate strap
+# Local interconnect to metal1, centred on x y, for the end of a gate strap.
+# The metal1 itself comes from the via or the wire that lands there.
 proc enamel::li_to_m1 {x y} {
     set half [expr {0.17 / 2}]
     enamel::rect locali [expr {$x - $half}] [expr {$y - 0.165}] \
                         [expr {$x + $half}] [expr {$y + 0.165}]
     enamel::rect mcon   [expr {$x - $half}] [expr {$y - $half}] \
                         [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Local interconnect to metal2, centred on x y, for gate straps
+proc enamel::li_to_m2 {x y} {
+    enamel::li_to_m1 $x $y
+    enamel::via1 $x $y
 }
 
 # Abutment box from the origin, written to GDS as the boundary layer 235/4
