@@ -21,13 +21,13 @@ Three more targets print reports.
 
 `bash .ci/run` is what CI runs: it installs what a fresh machine lacks, runs both commands and prints signoff/pending.
 
-Run times were measured on a clean clone of main at 9b18236, with ../shared beside it, an empty HOME and the runs held to two cores (`taskset -c 0,1`) on the 8-core build machine, on 2026-12-23.
+Run times were measured on a clean clone of main at ea0bb89, with ../shared beside it, an empty HOME and the runs held to two cores of the 8-core build machine, on 2026-12-23. Each figure is the median of three runs.
 
 | Run | Wall time |
 |---|---|
-| `bash .ci/run` | 23.7 s |
-| `make test` | 17.7 s |
-| `make signoff` after `make clean` | 5.1 s |
+| `bash .ci/run` | 79.4 s |
+| `make test` | 77.4 s |
+| `make signoff` after `make clean` | 8.9 s |
 
 ## 2. Sign-off
 
