@@ -43,20 +43,13 @@ proc run::figures {path n bin shape start} {
 # Picks
 # ============================================================================
 
-proc run::finite {name value} {
-    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-        error "$name: '$value' is not a number"
-    }
-    return $value
-}
-
 # Least and most of the figures, as a pair
 proc run::extremes {name values} {
     if {![llength $values]} {
         error "$name: no values"
     }
     foreach value $values {
-        finite $name $value
+        budget::number $name $value
     }
     return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
@@ -73,7 +66,7 @@ proc run::largest {runs} {
             if {![dict exists $run $name]} {
                 error "peaks: a run has no $name"
             }
-            lappend values [finite $name [dict get $run $name]]
+            lappend values [budget::number $name [dict get $run $name]]
         }
         lappend peaks [tcl::mathfunc::max {*}$values]
     }
