@@ -15,9 +15,7 @@ proc fail {message} {
 # Table and parameter checks before anything is drawn
 if {[catch {
     source $top/cells/conventions.tcl
-    foreach family {tgate ccpair} {
-        source $top/cells/$family/$family.tcl
-    }
+    enamel::load_families
     source $table
     dict for {name entry} $enamel::variants {
         [dict get $entry family]::check [dict get $entry params]

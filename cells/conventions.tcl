@@ -191,8 +191,42 @@ proc enamel::variant {family params} {
 }
 
 # ============================================================================
-# Drawing and rings
+# Netlist devices
 # ============================================================================
 
-source [file join [file dirname [info script]] draw.tcl]
-source [file join [file dirname [info script]] ring ring.tcl]
+# Size in um as written in the views: three decimals at most, no trailing zeros
+proc enamel::um {x} {
+    set text [string trimright [format %.3f $x] 0]
+    return [string trimright $text .]
+}
+
+# One device of a family's netlist, {instance model D G S B W L nf}. A device
+# that the layout cannot draw must not get a schematic either.
+proc enamel::device {name inst kind d g s b w l nf} {
+    variable devices
+    enamel::on_grid "$name: $inst width per finger" [expr {double($w) / $nf}]
+    enamel::on_grid "$name: $inst length" $l
+    return [list $inst [dict get $devices $kind] $d $g $s $b [enamel::um $w] [enamel::um $l] $nf]
+}
+
+# ============================================================================
+# Drawing, rings and families
+# ============================================================================
+
+namespace eval enamel {
+    variable cells [file dirname [file normalize [info script]]]
+}
+source [file join $enamel::cells draw.tcl]
+source [file join $enamel::cells ring ring.tcl]
+
+# Every folder of cells/ with a generator of its own name is a family
+proc enamel::load_families {} {
+    variable cells
+    foreach folder [lsort [glob -directory $cells -types d *]] {
+        set family [file tail $folder]
+        set script [file join $folder $family.tcl]
+        if {$family ne "ring" && [file exists $script]} {
+            uplevel #0 [list source $script]
+        }
+    }
+}

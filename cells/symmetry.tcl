@@ -5,8 +5,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here conventions.tcl]
-source [file join $here tgate tgate.tcl]
-source [file join $here ccpair ccpair.tcl]
+enamel::load_families
 source [file join $here variants.tcl]
 
 namespace eval symmetry {

@@ -8,8 +8,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here conventions.tcl]
-source [file join $here tgate tgate.tcl]
-source [file join $here ccpair ccpair.tcl]
+enamel::load_families
 source [file join $here variants.tcl]
 
 namespace eval enamel::views {
@@ -18,58 +17,15 @@ namespace eval enamel::views {
     variable lib    sky130_fd_pr
 }
 
-# ============================================================================
-# Netlist of each family: ports {name dir} in port order, then devices
-# {instance model D G S B W L nf}. Instance names carry no X: the kit symbols
-# add it through spiceprefix=X, so XN, XP, XA ... come out in the netlist.
-# ============================================================================
-
-# Size in um as written in the views: three decimals at most, no trailing zeros
-proc enamel::views::um {x} {
-    set text [string trimright [format %.3f $x] 0]
-    return [string trimright $text .]
-}
-
-# A device that the layout cannot draw must not get a schematic either
-proc enamel::views::device {name inst kind d g s b w l nf} {
-    enamel::on_grid "$name: $inst width per finger" [expr {double($w) / $nf}]
-    enamel::on_grid "$name: $inst length" $l
-    set model [dict get $enamel::devices $kind]
-    return [list $inst $model $d $g $s $b [um $w] [um $l] $nf]
-}
-
+# Each family gives its ports {name dir} in port order and its devices
+# {instance model D G S B W L nf} from FAMILY::netlist. Instance names carry
+# no X: the kit symbols add it through spiceprefix=X, so XN, XP, XA ... come
+# out in the netlist.
 proc enamel::views::netlist {name family params} {
-    switch -- $family {
-        tgate {
-            set ports {{A inout} {B inout} {EN in} {ENB in} {VDD inout} {VSS inout}}
-            dict with params {}
-            set devices [list \
-                [device $name N nfet A EN  B VSS $wn $l $f] \
-                [device $name P pfet A ENB B VDD $wp $l $f]]
-        }
-        ccpair {
-            dict with params {}
-            if {$type eq "p"} {
-                set kind pfet
-                set rail VDD
-            } else {
-                set kind nfet
-                set rail VSS
-            }
-            set ports [list {DA out} {DB out} {GA in} {GB in} {S inout} [list $rail inout]]
-            set wd [expr {double($w) / $f}]
-            set devices [list \
-                [device $name A   $kind DA GA   S $rail $w  $l $f] \
-                [device $name B   $kind DB GB   S $rail $w  $l $f]]
-            foreach dummy {DL1 DR1 DL2 DR2} {
-                lappend devices [device $name $dummy $kind S $rail S $rail $wd $l 1]
-            }
-        }
-        default {
-            error "$name: no views known for family $family"
-        }
+    if {[info commands ::${family}::netlist] eq ""} {
+        error "$name: family $family has no netlist"
     }
-    return [list $ports $devices]
+    return [::${family}::netlist $name $params]
 }
 
 # ============================================================================

@@ -8,13 +8,14 @@ set cases [file join $root tests cases]
 # Pure-Tcl view of the generators, as Magic loads them
 proc load_generators {} {
     global root
-    foreach space {::enamel ::tgate ::ccpair} {
-        if {[namespace exists $space]} {namespace delete $space}
+    if {[namespace exists ::enamel]} {
+        foreach family [dict keys $::enamel::families] {
+            namespace delete ::$family
+        }
+        namespace delete ::enamel
     }
     source [file join $root cells conventions.tcl]
-    foreach family {tgate ccpair} {
-        source [file join $root cells $family $family.tcl]
-    }
+    enamel::load_families
 }
 
 # Runs the layout build of a tree (this one unless given) on a variants

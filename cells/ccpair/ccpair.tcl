@@ -162,3 +162,28 @@ proc ccpair::draw {name params} {
     }
     return $name
 }
+
+# ============================================================================
+# Netlist
+# ============================================================================
+
+# Ports {name direction} in port order, then the devices
+proc ccpair::netlist {name params} {
+    dict with params {}
+    if {$type eq "p"} {
+        set kind pfet
+        set rail VDD
+    } else {
+        set kind nfet
+        set rail VSS
+    }
+    set ports [list {DA out} {DB out} {GA in} {GB in} {S inout} [list $rail inout]]
+    set devices [list \
+        [enamel::device $name A $kind DA GA S $rail $w $l $f] \
+        [enamel::device $name B $kind DB GB S $rail $w $l $f]]
+    set finger [expr {double($w) / $f}]
+    foreach dummy {DL1 DR1 DL2 DR2} {
+        lappend devices [enamel::device $name $dummy $kind S $rail S $rail $finger $l 1]
+    }
+    return [list $ports $devices]
+}

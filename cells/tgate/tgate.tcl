@@ -118,3 +118,17 @@ proc tgate::draw {name params} {
     enamel::outline [expr {$ox2 - $ox1}] [expr {$iy2 + $ymargin}]
     return $name
 }
+
+# ============================================================================
+# Netlist
+# ============================================================================
+
+# Ports {name direction} in port order, then the devices
+proc tgate::netlist {name params} {
+    dict with params {}
+    set ports {{A inout} {B inout} {EN in} {ENB in} {VDD inout} {VSS inout}}
+    set devices [list \
+        [enamel::device $name N nfet A EN  B VSS $wn $l $f] \
+        [enamel::device $name P pfet A ENB B VDD $wp $l $f]]
+    return [list $ports $devices]
+}
