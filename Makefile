@@ -10,7 +10,7 @@ MATCHED  := $(shell tclsh cells/symmetry.tcl --names)
 SOURCES  := $(wildcard cells/*.tcl cells/*/*.tcl)
 VIEWS    := $(wildcard cells/*/*.sch cells/*/*.sym)
 
-.PHONY: all layouts netlists symmetry signoff test sizing model clean
+.PHONY: all layouts netlists simnetlists symmetry signoff test sizing model clean
 
 all: layouts netlists
 
@@ -32,6 +32,12 @@ netlists: $(VARIANTS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: cells/netlist.sh $(SOURCES) $(VIEWS)
 	sh cells/netlist.sh $*
+
+# Netlists with junction areas, for the decks in benches/char
+simnetlists: $(VARIANTS:%=build/netlist/sim/%.spice)
+
+build/netlist/sim/%.spice: cells/netlist.sh $(SOURCES) $(VIEWS)
+	sh cells/netlist.sh --sim $*
 
 # ============================================================================
 # Sign-off and tests

@@ -64,8 +64,9 @@ proc enamel::name_value {x} {
 # ============================================================================
 
 # A family registers each parameter as {name kind limit}, kind being
-# real (limit is the least value), int (least value), even (least value)
-# or enum (limit is the list of legal words).
+# real (limit is the least value), int (least value), even (least value),
+# ratios (a list of reals, limit is the least of each) or enum (limit is the
+# list of legal words).
 proc enamel::family {name fields spec} {
     variable families
     dict set families $name [dict create fields $fields spec $spec]
@@ -114,6 +115,22 @@ proc enamel::check {family params} {
                 if {$kind eq "even" && $value % 2 != 0} {
                     error "$family: $name = $value must be even"
                 }
+            }
+            ratios {
+                if {[catch {llength $value} count] || $count == 0} {
+                    error "$family: $name = '$value' is not a list of numbers"
+                }
+                set list {}
+                foreach item $value {
+                    if {![string is double -strict $item]} {
+                        error "$family: $name = '$value' is not a list of numbers"
+                    }
+                    if {$item < $limit - 1e-9} {
+                        error "$family: $name = $item is below the least allowed $limit"
+                    }
+                    lappend list [expr {double($item)}]
+                }
+                dict set params $name $list
             }
             enum {
                 if {$value ni $limit} {
@@ -173,6 +190,8 @@ proc enamel::variant_name {family params} {
         }
         if {$kind eq "enum"} {
             lappend parts $value
+        } elseif {$kind eq "ratios"} {
+            lappend parts $field[join [lmap item $value {enamel::name_value $item}] x]
         } else {
             lappend parts $field[enamel::name_value $value]
         }

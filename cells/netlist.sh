@@ -5,9 +5,16 @@
 
 set -eu
 
-usage() { echo "usage: cells/netlist.sh NAME" >&2; exit 2; }
+usage() { echo "usage: cells/netlist.sh ?--sim? NAME" >&2; exit 2; }
 die() { echo "netlist.sh: $*" >&2; exit 1; }
 
+# --sim keeps the junction areas and perimeters of the schematic, for the
+# characterisation decks; the default is the LVS form
+mode=lvs
+if [ $# -eq 2 ] && [ "$1" = "--sim" ]; then
+    mode=sim
+    shift
+fi
 [ $# -eq 1 ] || usage
 name=$1
 case $name in
@@ -19,6 +26,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 sch=$root/cells/$family/$name.sch
 sym=$root/cells/$family/$name.sym
 outdir=$root/build/netlist
+[ "$mode" = lvs ] || outdir=$outdir/sim
 out=$outdir/$name.spice
 
 [ -f "$sch" ] || die "no schematic cells/$family/$name.sch (run tclsh cells/views.tcl)"
@@ -58,9 +66,11 @@ log=$work/xschem.log
 # ports in the order of the symbol beside the schematic.
 # undo_type memory: no undo files, safe when several netlists run at once.
 # bespice_listen_port: the kit's rc opens TCP port 2022 otherwise.
+lvs=1
+[ "$mode" = lvs ] || lvs=0
 status=0
 "$XSCHEM" -n -s -q -x -r --rcfile "$XSCHEMRC" \
-    --tcl 'set lvs_netlist 1; set top_is_subckt 1; set spiceprefix 1; set undo_type memory; set bespice_listen_port {}' \
+    --tcl "set lvs_netlist $lvs; set top_is_subckt 1; set spiceprefix 1; set undo_type memory; set bespice_listen_port {}" \
     -o "$work" -N "$name.spice" "$sch" >"$log" 2>&1 || status=$?
 
 fail() {
@@ -97,4 +107,4 @@ got=$(awk '
 grep -q '^\.ends' "$work/clean.spice" || fail "the netlist has no .ends"
 
 mv "$work/clean.spice" "$out"
-echo "build/netlist/$name.spice"
+echo "${out#$root/}"

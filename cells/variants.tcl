@@ -9,3 +9,13 @@ enamel::variant tgate  {wn 2   wp 2   l 0.35 f 1}
 # OTA input pair, then comparator input pair
 enamel::variant ccpair {type p w 48 l 0.35 f 8 pattern abba}
 enamel::variant ccpair {type n w 32 l 1    f 8 pattern abba}
+
+# Clock generator, SR latch and DAC logic
+enamel::variant logic  {gate inv   wn 1 wp 2 l 0.35 f 1}
+enamel::variant logic  {gate inv   wn 4 wp 8 l 0.35 f 4}
+enamel::variant logic  {gate nand2 wn 2 wp 2 l 0.35 f 1}
+enamel::variant logic  {gate nor2  wn 1 wp 4 l 0.35 f 1}
+
+# Bias tree from IBIAS: the OTA 1 tail, then a 1:1 sink
+enamel::variant mirror {type p w 40 l 2 wc 40 lc 0.5 r 1.6 f 10 b 8}
+enamel::variant mirror {type n w 16 l 2 wc 32 lc 0.5 r 1   f 8  b 6}

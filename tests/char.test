@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# char.test : kit path of the characterisation decks
+# char.test : kit and netlist inputs of the characterisation decks
 # ----------------------------------------------------------------------------
 
 package require tcltest 2
@@ -10,16 +10,18 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # Helpers
 # ============================================================================
 
-set decks {tgate_ron pfet_gm nfet_offset}
-set char_run [makeDirectory char_run]
+set decks {tgate_ron pfet_gm nfet_offset logic}
+set kit_root [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""
+    ? $env(PDK_ROOT) : "/opt/pdk"}]
 
-# Runs a deck with the given PDK_ROOT; returns {exit-code figure-lines}
-proc deck_status {deck kit_root} {
-    global root env char_run
+# Runs a deck with the given PDK_ROOT from a working folder; returns
+# {exit-code output}
+proc deck_run {deck kit_root folder} {
+    global root env
     set saved [array get env PDK_ROOT]
     set env(PDK_ROOT) $kit_root
     set here [pwd]
-    cd $char_run
+    cd $folder
     set code [catch {
         exec ngspice -b [file join $root benches char $deck.sp] 2>@1
     } output options]
@@ -31,9 +33,82 @@ proc deck_status {deck kit_root} {
         set code [expr {$status eq "CHILDSTATUS"
             ? [lindex [dict get $options -errorcode] 2] : 255}]
     }
-    set figures [regexp -all -line {^\w+\.\w+\.\w+ = } $output]
-    return [list $code $figures]
+    return [list $code $output]
 }
+
+proc figure_count {output} {
+    regexp -all -line {^\w+\.\w+\.\w+ = } $output
+}
+
+# Returns {exit-code figure-lines names-the-library}, the last 1 when the
+# output names the model library under the given kit root
+proc deck_status {deck kit_root} {
+    global char_run
+    lassign [deck_run $deck $kit_root $char_run] code output
+    set library [file join $kit_root sky130A libs.tech combined sky130.lib.spice]
+    list $code [figure_count $output] \
+        [expr {[string first $library $output] >= 0}]
+}
+
+# Variants of the logic deck, from its own table
+set channel [open [file join $root benches char logic.sp]]
+set logic_text [read $channel]
+close $channel
+if {![regexp -line {^set variants\s*=\s*\(([^)]*)\)} $logic_text -> logic_variants]} {
+    error "char.test: no variants table in benches/char/logic.sp"
+}
+
+proc variant_figures {output variant} {
+    regexp -all -line "^\\w+\\.\\w+\\.$variant = " $output
+}
+
+# Lines in which the logic deck says why it stopped
+proc deck_messages {output} {
+    lsearch -all -inline [split $output \n] {logic.sp: *}
+}
+
+# Stand-ins for the logic netlists in TREE/build/netlist/sim, one kind for
+# each variant in the deck's order; returns TREE/build/char, where the deck
+# runs. A missing variant gets no file, and every pin of the others has
+# 1 MOhm to VSS. A switching or stuck inverter also holds the kit's two
+# devices at the variant's own sizes under their real names, with the gates
+# on A or tied off. Their fingers need the deck's wnflag, as the real cells do.
+proc logic_standins {tree kinds} {
+    global logic_variants
+    if {[llength $kinds] != [llength $logic_variants]} {
+        error "char.test: [llength $kinds] stand-in kinds for [llength $logic_variants] variants"
+    }
+    set folder [file join $tree build netlist sim]
+    file mkdir $folder [file join $tree build char]
+    foreach variant $logic_variants kind $kinds {
+        if {$kind eq "missing"} continue
+        set inverter [string match logic_inv_* $variant]
+        set pins [expr {$inverter ? {A Y} : {A B Y}}]
+        set lines [list ".subckt $variant $pins VDD VSS"]
+        foreach pin $pins {
+            lappend lines "r$pin $pin VSS 1meg"
+        }
+        if {$kind ne "plain"} {
+            if {!$inverter || ![regexp {_wn(\d+)_wp(\d+)_l(\d+)p(\d+)_f(\d+)$} $variant -> wn wp units tenths fingers]} {
+                error "char.test: no $kind stand-in for $variant"
+            }
+            lassign [expr {$kind eq "switching" ? {A A} : {VSS VDD}}] gate_n gate_p
+            set size "L=$units.$tenths nf=$fingers"
+            lappend lines \
+                "XN Y $gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=$wn $size" \
+                "XP Y $gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt W=$wp $size"
+        }
+        lappend lines .ends
+        set channel [open [file join $folder $variant.spice] w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+    return [file join $tree build char]
+}
+
+# The logic deck finds its netlists from the working folder, so every deck
+# runs where they are and only the kit is at fault
+set char_run [logic_standins [makeDirectory char_tree] {plain plain plain plain}]
 
 # ============================================================================
 # Missing and garbled kits
@@ -41,7 +116,7 @@ proc deck_status {deck kit_root} {
 
 test char-1 {a kit root that does not exist stops every deck before a figure} -body {
     lmap deck $decks {deck_status $deck /nonexistent/nokit}
-} -result {{1 0} {1 0} {1 0}}
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1}}
 
 # An empty library has none of the corner sections
 test char-2 {an empty model library stops every deck before a figure} -setup {
@@ -51,6 +126,45 @@ test char-2 {an empty model library stops every deck before a figure} -setup {
     close [open $library w]
 } -body {
     lmap deck $decks {deck_status $deck $empty}
-} -result {{1 0} {1 0} {1 0}}
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1}}
+
+# ============================================================================
+# Missing and garbled netlists of the logic deck
+# ============================================================================
+
+test char-3 {a missing sim netlist stops the logic deck before any figure} -body {
+    lmap variant $logic_variants {
+        set kinds [lmap other $logic_variants {
+            expr {$other eq $variant ? "missing" : "plain"}
+        }]
+        set folder [logic_standins [makeDirectory missing_$variant] $kinds]
+        lassign [deck_run logic $kit_root $folder] code output
+        removeDirectory missing_$variant
+        list $code [figure_count $output] \
+            [expr {[string first ../netlist/sim/$variant.spice $output] >= 0}]
+    }
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1}}
+
+# The capacitance readout of the hand estimate finds no device
+test char-4 {logic netlists without the kit's devices stop the deck before any figure} -body {
+    set folder [logic_standins [makeDirectory plain_tree] {plain plain plain plain}]
+    lassign [deck_run logic $kit_root $folder] code output
+    removeDirectory plain_tree
+    set first [lindex $logic_variants 0]
+    list $code [figure_count $output] [expr {[deck_messages $output]
+        eq [list "logic.sp: $first at tt: no leakage, on-current or capacitance"]}]
+} -result {1 0 1}
+
+# The first inverter switches and prints its figures at tt. The second never
+# switches, and must print none, not even those left over from the first.
+test char-5 {a logic gate that never switches stops the deck before its figures} -body {
+    set folder [logic_standins [makeDirectory stuck_tree] {switching stuck plain plain}]
+    lassign [deck_run logic $kit_root $folder] code output
+    removeDirectory stuck_tree
+    lassign $logic_variants first second
+    list $code [expr {[variant_figures $output $first] > 0}] \
+        [variant_figures $output $second] [expr {[deck_messages $output]
+        eq [list "logic.sp: $second at tt: no FO4 delay or charge"]}]
+} -result {1 1 0 1}
 
 cleanupTests
