@@ -35,17 +35,11 @@ dict for {name entry} $enamel::variants {
     if {[catch {[dict get $entry family]::draw $name [dict get $entry params]} message]} {
         fail "$name: $message"
     }
-    select top cell
-    drc check
-    drc catchup
     set count 0
-    foreach {why boxes} [drc listall why] {
-        incr count [llength $boxes]
-        set corner {}
-        foreach value [lrange [lindex $boxes 0] 0 1] {
-            lappend corner [format %.3f [expr {$value * 0.005}]]
-        }
-        puts "build: $name: [llength $boxes] x $why at $corner"
+    foreach error [enamel::drc_errors] {
+        lassign $error boxes why x y
+        incr count $boxes
+        puts "build: $name: $boxes x $why at $x $y"
     }
     puts "build: $name: Magic DRC $count"
     cd $outdir/mag

@@ -213,6 +213,11 @@ proc enamel::variant {family params} {
 # Netlist devices
 # ============================================================================
 
+# Device kind, supply rail and ring type of a row of type n or p
+proc enamel::sides {type} {
+    return [dict get {n {nfet VSS p} p {pfet VDD n}} $type]
+}
+
 # Size in um as written in the views: three decimals at most, no trailing zeros
 proc enamel::um {x} {
     set text [string trimright [format %.3f $x] 0]

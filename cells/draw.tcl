@@ -103,6 +103,23 @@ proc enamel::outline {width height} {
     property FIXED_BBOX "0 0 $x2 $y2"
 }
 
+# Magic DRC of the loaded cell: one {count why x y} for each rule broken,
+# x y in um being the lower-left corner of its first box
+proc enamel::drc_errors {} {
+    select top cell
+    drc check
+    drc catchup
+    set errors {}
+    foreach {why boxes} [drc listall why] {
+        set corner {}
+        foreach value [lrange [lindex $boxes 0] 0 1] {
+            lappend corner [format %.3f [expr {$value * 0.005}]]
+        }
+        lappend errors [list [llength $boxes] $why {*}$corner]
+    }
+    return $errors
+}
+
 # ============================================================================
 # Pins
 # ============================================================================

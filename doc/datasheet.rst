@@ -32,14 +32,38 @@ The outline of every cell is the box from the origin to its far corner, a whole 
      - comparator input pair
      - 242.7
      - DA DB GA GB S VSS
+   * - mirror_p_w40_l2_wc40_lc0p5_r1p6_f10_b8
+     - OTA 1 tail from IBIAS
+     - 983.9
+     - IN BIAS OUT1 VDD
+   * - mirror_n_w16_l2_wc32_lc0p5_r1_f8_b6
+     - 1:1 sink of the bias tree
+     - 756.9
+     - IN BIAS OUT1 VSS
+   * - logic_inv_wn1_wp2_l0p35_f1
+     - clock generator, SR latch and DAC logic
+     - 42.3
+     - A Y VDD VSS
+   * - logic_inv_wn4_wp8_l0p35_f4
+     - switch driver
+     - 63.5
+     - A Y VDD VSS
+   * - logic_nand2_wn2_wp2_l0p35_f1
+     - SR latch, non-overlap and DAC select
+     - 52.9
+     - A B Y VDD VSS
+   * - logic_nor2_wn1_wp4_l0p35_f1
+     - non-overlap and DAC select
+     - 52.9
+     - A B Y VDD VSS
 
-The widths are totals per device (tgate) or per side of the pair (ccpair), and f is the number of fingers.
+The widths are totals per device (tgate, logic), per side of the pair (ccpair) or of the reference branch (mirror), and f is the number of fingers. The mirror areas and the logic areas come from ``make signoff`` at commit dc57dd8.
 
 A pair is drawn as two rows of fingers. The lower row is the upper one turned by 180 degrees about the cell centre with A and B exchanged, so side B, with every strap, bus and join, is the exact image of side A. Each row holds an ABBA group of each device, so both devices have their centroid at the centre of the cell in both directions. The source bus runs between the rows, the drain buses run above and below them, and the gate and drain joins of side A run on the left and those of side B on the right. Each row ends in a dummy finger with its gate tied to the rail, four in all. The pattern abba therefore needs f to be a multiple of 8 and abab a multiple of 4.
 
 The figures in this section come from the characterisation decks in benches/char, run from build/char with ngspice-45 (for example ``ngspice -b ../../benches/char/tgate_ron.sp``) on 2026-12-23 against the schematic devices with drawn junction areas. They size the primitives only. The blocks that use them are judged by their own benches.
 
-The conditions of the decks are the following.
+The conditions of the decks are the following. The logic deck runs ff_hot_low, the fastest corner of the crossings, in place of the slow crossing.
 
 .. list-table::
    :header-rows: 1
@@ -65,6 +89,10 @@ The conditions of the decks are the following.
      - ff
      - -40
      - 1.2
+   * - ff_hot_low
+     - ff
+     - 85
+     - 1.14
 
 1.1 Transmission-gate switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -289,3 +317,221 @@ A difference between the two sides of a pair after extraction is a systematic of
 
 The earlier one-row drawing of the comparator pair had DA at 0.73 fF to VSS against 2.03 fF for DB, which the check reads as 14.1 % of the drain total (tests/symmetry.test, case symmetry-8). The two rows cost area. The comparator pair grew from 213.6 um2 to 242.7 um2 and the OTA pair from 153.6 um2 to 194.7 um2, each the area of the box that holds every layer.
 
+
+1.5 Cascode mirrors
+~~~~~~~~~~~~~~~~~~~
+
+The mirror is a wide-swing cascode. Each branch has a mirror device from the rail to its node X, gate IN, and a cascode from X to its output, gate BIAS. The reference branch is diode-connected at its output, so the reference current forced into IN sets every mirror gate, and the bias current forced into BIAS flows through a stack of b cascode fingers in series, gates and top drain at BIAS. At 1.2 V a plain cascode mirror, whose output needs a gate-source voltage and a saturation voltage above the rail, leaves too little swing for the OTA tail and the bias tree. The stack sets the cascode gate one mirror saturation voltage and a margin above the plain diode level instead, so an output needs only the two saturation voltages. The stack is drawn from the cascode's own fingers, so its gate voltage follows the cascode's threshold over the corners. Its bias current must come from the mirror of the other type in the bias tree, whose start-up is for the bias cell to prove.
+
+The generator takes the type, the width and length of the mirror device (w, l) and of the cascode (wc, lc), each as the total of the reference branch in f fingers, the output ratios r and the stack length b. Each output has r f fingers of the same size, in units of two fingers sharing their drain X. The mirror row is a palindrome of units, so every branch has its centroid at the row centre, with a dummy finger at each end. Over each unit sits its cascode island, X, gate, output, gate, X, with a dummy island at each end and the stack beyond the right one. A ratio of exactly 1 makes the output the image of the reference, and the cell is then drawn in two halves, the lower being the upper turned by 180 degrees with the reference and that output exchanged, as in the pair. Otherwise the cell is one row. A ratio that is not a whole number of units, two branches that each need the middle unit, or a cascode less than 0.295 um shorter than the mirror device (its island must fit the unit) is refused.
+
+The two variants are given below, with the currents for which they were sized.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Variant
+     - reference (uA)
+     - outputs (uA)
+     - into BIAS (uA)
+     - drawn as
+   * - mirror_p_w40_l2_wc40_lc0p5_r1p6_f10_b8
+     - 10 (IBIAS)
+     - 16
+     - 2
+     - one row
+   * - mirror_n_w16_l2_wc32_lc0p5_r1_f8_b6
+     - 10
+     - 10
+     - 4 (two stacks)
+     - two halves
+
+The mirror devices are 2 um long for output resistance and matching, and as wide as the area allows for a low saturation voltage. The p mirror's 1.6 needs units of 5 and 8, so its reference has ten fingers of 4 um, and the 1:1 n mirror has eight fingers of 2 um. The cascodes are 0.5 um long.
+
+The X nodes of the n mirror are images of each other, which ``signoff extract`` and cells/symmetry.tcl show (``tclsh cells/symmetry.tcl --pairs "xr xout1 IN OUT1"`` on the extracted netlist, at commit dc57dd8). The X nodes total 18.186 fF and 18.171 fF (0.08 %), their couplings to BIAS differ by 0.20 % and to VSS by 0.09 %, and their junctions are equal. Their couplings to IN and OUT1 differ by 2.1 fF each way, because every mirror gate sits on IN, and IN totals 34.2 fF against 14.3 fF for OUT1 for the same reason. Neither difference comes from the drawing, and neither moves a DC copy. The p mirror has no image pair, so it has no such figure.
+
+1.6 Logic gates
+~~~~~~~~~~~~~~~
+
+A logic gate is drawn with its nfets in a substrate ring in the lower part of the cell and its pfets in an n-well ring above it. The rings and rows stand at the same heights in every variant, so every logic cell is 11.50 um tall and gates abut side by side, and ``logic::row`` draws several gates between one pair of rings. This height holds fingers up to 2.0 um for the nfets and 4.0 um for the pfets. Inputs A and B enter at the bottom edge and Y leaves at the top edge, on metal2, because the left and right edges are where gates abut. The series devices of a NAND2 or NOR2 share one internal node X, joined on metal2 across the fingers.
+
+The table gives the figures of logic.sp (``make simnetlists``, then ``ngspice -b ../../benches/char/logic.sp`` from build/char, at commit dc57dd8). Each gate under test is driven by a copy of itself that drives three more copies, and it drives four copies of itself, so both its edges are fan-out-of-four edges. The other input of the NAND2 is held at VDD and that of the NOR2 at VSS, and delays are from input A, 50 % to 50 %. The threshold is the input at which the output of an unloaded gate equals its input. The energy is half the charge drawn through the supply pin of the gate under test over one cycle, times VDD, less its leakage over that time. It holds the gate's own drain charge, the input charge of its four loads with their Miller charge, and the crowbar charge, but not the charge that its driver puts into its input. Leakage is the mean supply current of a gate with its input low and with it high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 10 10 8
+
+   * - Variant
+     - Condition
+     - rise (ps)
+     - fall (ps)
+     - threshold (V)
+     - energy (fJ)
+     - E / VDD2 (fF)
+     - leakage (nA)
+   * - logic_inv_wn1_wp2_l0p35_f1
+     - tt
+     - 280
+     - 290
+     - 0.679
+     - 21.4
+     - 14.9
+     - 2.95
+   * -
+     - ss_hot
+     - 343
+     - 357
+     - 0.681
+     - 21.4
+     - 14.9
+     - 5.27
+   * -
+     - ff_cold
+     - 223
+     - 226
+     - 0.677
+     - 21.2
+     - 14.7
+     - 0.629
+   * -
+     - ff_hot_low
+     - 259
+     - 350
+     - 0.681
+     - 21.8
+     - 16.7
+     - 231
+   * - logic_inv_wn4_wp8_l0p35_f4
+     - tt
+     - 276
+     - 285
+     - 0.679
+     - 84.1
+     - 58.4
+     - 11.8
+   * -
+     - ss_hot
+     - 334
+     - 348
+     - 0.679
+     - 84.2
+     - 58.5
+     - 23.4
+   * -
+     - ff_cold
+     - 221
+     - 224
+     - 0.678
+     - 83.2
+     - 57.8
+     - 2.13
+   * -
+     - ff_hot_low
+     - 257
+     - 348
+     - 0.683
+     - 85.4
+     - 65.7
+     - 861
+   * - logic_nand2_wn2_wp2_l0p35_f1
+     - tt
+     - 369
+     - 387
+     - 0.648
+     - 30.8
+     - 21.4
+     - 5.90
+   * -
+     - ss_hot
+     - 452
+     - 473
+     - 0.649
+     - 30.9
+     - 21.4
+     - 10.5
+   * -
+     - ff_cold
+     - 290
+     - 304
+     - 0.647
+     - 30.4
+     - 21.1
+     - 1.26
+   * -
+     - ff_hot_low
+     - 343
+     - 458
+     - 0.652
+     - 30.6
+     - 23.5
+     - 463
+   * - logic_nor2_wn1_wp4_l0p35_f1
+     - tt
+     - 484
+     - 509
+     - 0.707
+     - 41.2
+     - 28.6
+     - 2.46
+   * -
+     - ss_hot
+     - 582
+     - 638
+     - 0.712
+     - 41.4
+     - 28.8
+     - 5.40
+   * -
+     - ff_cold
+     - 392
+     - 388
+     - 0.701
+     - 40.4
+     - 28.1
+     - 0.365
+   * -
+     - ff_hot_low
+     - 426
+     - 638
+     - 0.724
+     - 42.8
+     - 32.9
+     - 281
+
+A gate that switches once each way per clock draws twice its energy per clock, so the small inverter at fan-out four takes 43 fJ, or 0.18 uA at 5.12 MHz. The 30 uA of the current budget for the clock generator, the switch drivers and the DAC logic (architecture section 4.2, about 4.5 pF switched per clock) is therefore spent mostly on the gates of the switches, and little on the logic itself. Leakage is negligible at the three signed-off corners but reaches 0.23 uA to 0.86 uA a gate at ff_hot_low, so a hundred gates there would draw about as much as that budget line. The clock generator must count it at that crossing.
+
+As a hand check, the fan-out-of-four delay of an inverter is estimated as C VDD / Ion, with Ion the drain current at VGS = VDS = VDD and C the input capacitance of four loads plus the gate's own drain junctions, both read by the deck at tt. The table compares it with the simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10
+
+   * - Variant
+     - Ion nfet (uA)
+     - Ion pfet (uA)
+     - C (fF)
+     - rise, hand (ps)
+     - rise (ps)
+     - fall, hand (ps)
+     - fall (ps)
+   * - logic_inv_wn1_wp2_l0p35_f1
+     - 122.3
+     - 120.7
+     - 21.8
+     - 217
+     - 280
+     - 214
+     - 290
+   * - logic_inv_wn4_wp8_l0p35_f4
+     - 489.4
+     - 482.7
+     - 84.9
+     - 211
+     - 276
+     - 208
+     - 285
+
+The estimate is 23 % to 27 % under the simulation. Part of the gap is the Miller charge that C leaves out (twice E / VDD2 is 29.8 fF against 21.8 fF), and the estimate also takes a step at the input, where the deck drives a fan-out-of-four edge. The pfet is drawn twice as wide as the nfet, so the two on-currents and the rise and fall delays are almost equal and the threshold sits near 0.68 V.
+
+The deck sets the ngspice option wnflag, so that each device is binned by its finger width, as the kit's models are made. Without it ngspice bins a device by its total width, and the four-finger inverter (4 um in four fingers) stops on the BSIM4 parameter check at tt. The older decks of sections 1.1 to 1.3 do not set it. One point was checked, the gm of the 48 / 0.35 um pfet at ss_hot, which moves from 126.16 uS to 125.89 uS with it.

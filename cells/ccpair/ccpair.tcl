@@ -56,7 +56,7 @@ proc ccpair::draw {name params} {
     dict with params {}
     set wf [enamel::finger_width ccpair w/f $w $f]
     set units [concat {*}[ccpair::units $f $pattern]]
-    if {$type eq "p"} {set rail VDD; set ring n} else {set rail VSS; set ring p}
+    lassign [enamel::sides $type] -> rail ring
 
     # Upper row, dummies at both ends. Gates of A have their contacts on
     # the outer edge and gates of B on the inner edge.
@@ -170,13 +170,7 @@ proc ccpair::draw {name params} {
 # Ports {name direction} in port order, then the devices
 proc ccpair::netlist {name params} {
     dict with params {}
-    if {$type eq "p"} {
-        set kind pfet
-        set rail VDD
-    } else {
-        set kind nfet
-        set rail VSS
-    }
+    lassign [enamel::sides $type] kind rail
     set ports [list {DA out} {DB out} {GA in} {GB in} {S inout} [list $rail inout]]
     set devices [list \
         [enamel::device $name A $kind DA GA S $rail $w $l $f] \

@@ -119,13 +119,7 @@ proc mirror::check {params} {
 # drain at BIAS.
 proc mirror::netlist {name params} {
     dict with params {}
-    if {$type eq "p"} {
-        set kind pfet
-        set rail VDD
-    } else {
-        set kind nfet
-        set rail VSS
-    }
+    lassign [enamel::sides $type] kind rail
     set finger  [expr {double($w) / $f}]
     set cfinger [expr {double($wc) / $f}]
     set ports {{IN inout} {BIAS inout}}
@@ -175,7 +169,7 @@ proc mirror::draw {name params} {
     set units   [mirror::units $r $f]
     set wf  [expr {double($w) / $f}]
     set wcf [expr {double($wc) / $f}]
-    if {$type eq "p"} {set rail VDD; set ring n} else {set rail VSS; set ring p}
+    lassign [enamel::sides $type] -> rail ring
     set branches {}
     foreach {branch fingers} [mirror::branches $r $f] {lappend branches $branch}
     set outputs [lrange $branches 1 end]

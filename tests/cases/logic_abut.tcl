@@ -6,6 +6,7 @@
 # with ENAMEL_OUT naming the build folder
 
 set name logic_abutted
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] cells conventions.tcl]
 
 proc fail {message} {
     puts stderr "abut: $message"
@@ -38,13 +39,11 @@ foreach path $cells {
     set x [lindex [box values] 2]
 }
 
-select top cell
-drc check
-drc catchup
 set count 0
-foreach {why boxes} [drc listall why] {
-    incr count [llength $boxes]
-    puts "abut: $name: [llength $boxes] x $why"
+foreach error [enamel::drc_errors] {
+    lassign $error boxes why
+    incr count $boxes
+    puts "abut: $name: $boxes x $why"
 }
 puts "abut: $name: [llength $cells] cells, [format %.2f [expr {$x * 0.005}]] um, Magic DRC $count"
 quit -noprompt

@@ -35,13 +35,11 @@ if {[catch {
     fail "$name: $message"
 }
 
-select top cell
-drc check
-drc catchup
 set count 0
-foreach {why boxes} [drc listall why] {
-    incr count [llength $boxes]
-    puts "row: $name: [llength $boxes] x $why"
+foreach error [enamel::drc_errors] {
+    lassign $error boxes why
+    incr count $boxes
+    puts "row: $name: $boxes x $why"
 }
 puts "row: $name: Magic DRC $count"
 gds write $outdir/$name.gds

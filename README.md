@@ -19,6 +19,8 @@ Three more targets print reports.
 | `make sizing` | the noise budget against OSR and the capacitor picks (doc/sizing.rst) |
 | `make model` | the published code tables, the DC-input codes and the loop model's state ranges and SNDR (doc/model.rst) |
 
+`make simnetlists` writes each variant's netlist with its junction areas to build/netlist/sim, for the characterisation decks in benches/char, which run from build/char (for example `ngspice -b ../../benches/char/logic.sp`).
+
 `bash .ci/run` is what CI runs: it installs what a fresh machine lacks, runs both commands and prints signoff/pending.
 
 Run times were measured on a clean clone of main at ea0bb89, with ../shared beside it, an empty HOME and the runs held to two cores of the 8-core build machine, on 2026-12-23. Each figure is the median of three runs.
@@ -58,6 +60,8 @@ Every generator sources cells/conventions.tcl, which fixes the grid, the pins, t
 |---|---|---|
 | transmission-gate switch | cells/tgate | A B EN ENB VDD VSS |
 | common-centroid pair with dummies | cells/ccpair | DA DB GA GB S VDD (pfet) or VSS (nfet) |
+| wide-swing cascode mirror | cells/mirror | IN BIAS OUT1 ... VDD (pfet) or VSS (nfet) |
+| inverter, NAND2 and NOR2 | cells/logic | A Y VDD VSS (inv), A B Y VDD VSS (nand2, nor2) |
 | substrate and n-well guard rings | cells/ring | drawn inside each primitive |
 
 The conventions are the following.
