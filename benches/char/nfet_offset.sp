@@ -35,8 +35,6 @@ set corners  = ( tt_mm ss_mm  )
 set temps    = ( 27    85     )
 let conditions = 2
 
-* Fingers of 1 um by 1 um are left out because their mismatch draws fail the
-* BSIM4 parameter check (negative Dsub and Pclm) in the tt_mm corner.
 set widths   = ( 8 16 24 32 16  24  )
 set lengths  = ( 1 1  1  1  0.5 0.5 )
 set fingers  = ( 4 4  8  8  4   8   )
@@ -59,6 +57,9 @@ while c <= conditions
   end
   circbyline * nfet_offset $corners[$&c]
   circbyline .lib \"$kit\" $corners[$&c]
+* wnflag makes ngspice pick the model bin by the finger width W/nf, as the
+* kit's models are binned, and not by the total width.
+  circbyline .option wnflag=1
   circbyline vdd vdd 0 1.2
   let s = 1
   while s <= sizes

@@ -64,6 +64,9 @@ while c <= conditions
     end
     circbyline * pfet_gm $corners[$&c]
     circbyline .lib \"$kit\" $corners[$&c]
+* wnflag makes ngspice pick the model bin by the finger width W/nf, as the
+* kit's models are binned, and not by the total width.
+    circbyline .option wnflag=1
     circbyline vdd vdd 0 1.2
     circbyline vg  g   0 dc $&gate ac 1
     circbyline vd  d   0 $&drain

@@ -61,6 +61,9 @@ while c <= conditions
     end
     circbyline * tgate_ron $corners[$&c]
     circbyline .lib \"$kit\" $corners[$&c]
+* wnflag makes ngspice pick the model bin by the finger width W/nf, as the
+* kit's models are binned, and not by the total width.
+    circbyline .option wnflag=1
 
 * Diffusion strips are 0.29 um long, with the extra end strip on side b
     circbyline .subckt tgate a b vdd vss wn=1 wp=1 nf=1
