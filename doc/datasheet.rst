@@ -111,19 +111,19 @@ The input sampling switch must charge Cs1 with a time constant of at most 10 ns 
      - input at crossing peak (V)
      - terminal C at tt (fF)
    * - 48 / 48, 8
-     - 0.71
-     - 0.77
-     - 20.4
+     - 0.72
+     - 0.78
+     - 20.0
      - 0.75
      - 0.59
-     - 247
+     - 249
    * - 64 / 128, 16
-     - 0.32
+     - 0.33
+     - 0.36
+     - 10.5
      - 0.35
-     - 9.99
-     - 0.34
-     - 0.58
-     - 464
+     - 0.575
+     - 463
    * - 96 / 96, 12
      - 0.35
      - 0.38
@@ -153,7 +153,7 @@ The input sampling switch must charge Cs1 with a time constant of at most 10 ns 
      - 0.575
      - 12.3
 
-At the crossing the resistance rises by a factor of about 29 over tt, so the 40 um to 90 um per device first estimated is not enough. Equal widths of 96 um reach 10.1 kOhm, just over the 10 kOhm that 10 ns on 1 pF allows, and 112 um per device is the chosen size at 8.64 kOhm. A wider nfet does not help, since for the same total width 64 / 128 and 96 / 96 are equal at the crossing.
+At the crossing the resistance rises by a factor of about 29 over tt, so the 40 um to 90 um per device first estimated is not enough. Equal widths of 96 um reach 10.1 kOhm, just over the 10 kOhm that 10 ns on 1 pF allows, and 112 um per device is the chosen size at 8.64 kOhm. A wider pfet does not help either. At the same total width, 96 / 96 is about 4 % lower at the crossing than 64 / 128 (10.1 kOhm against 10.5 kOhm), so the widths are kept equal.
 
 As a second measure, the same deck steps each chosen switch by 1 mV into its load and times the rise to 63 % from the middle of the input edge. The step equals that of the DC measure and is small against the thermal voltage of 20 mV at -40 C, so the switch stays linear. A run with half the step moved no figure by more than 0.3 %. The table gives the time constants at the crossing against the DC resistance times the load.
 
@@ -202,23 +202,23 @@ OTA 1 runs 8 uA in each input device, and the settling term of the noise budget 
      - tail headroom at crossing (V)
      - noise at ss_hot (uV rms)
    * - 32 / 0.35
-     - 119.2
-     - 14.9
-     - 0.592
-     - 0.25
-     - 8.71
-   * - 48 / 0.35
-     - 126.2
-     - 15.8
-     - 0.573
-     - 0.27
-     - 7.14
-   * - 32 / 0.5
      - 116.9
      - 14.6
-     - 0.683
-     - 0.16
-     - 7.39
+     - 0.576
+     - 0.26
+     - 8.35
+   * - 48 / 0.35
+     - 125.9
+     - 15.7
+     - 0.571
+     - 0.27
+     - 7.09
+   * - 32 / 0.5
+     - 114.3
+     - 14.3
+     - 0.669
+     - 0.17
+     - 7.03
    * - 64 / 0.5
      - 127.8
      - 16.0
@@ -226,15 +226,15 @@ OTA 1 runs 8 uA in each input device, and the settling term of the noise budget 
      - 0.19
      - 5.39
    * - 32 / 1
-     - 104.8
-     - 13.1
-     - 0.754
-     - 0.09
-     - 5.49
+     - 104.4
+     - 13.0
+     - 0.742
+     - 0.10
+     - 5.14
 
-Every size meets the gm target, and 88 uS from the first estimate is conservative. The longer devices lose the headroom that the tail source needs at the crossing (1.14 V - 0.3 V - VSG), so the pair is 48 / 0.35 um per side in eight fingers. Its gm is 126 uS at ss_hot, 135 uS at tt and 153 uS at the crossing, and its input capacitance is 35 fF per device at ss_hot.
+Every size in the table meets the gm target, and 88 uS from the first estimate is conservative. The longer devices lose the headroom that the tail source needs at the crossing (1.14 V - 0.3 V - VSG), so the pair is 48 / 0.35 um per side in eight fingers. Its gm is 126 uS at ss_hot, 134 uS at tt and 153 uS at the crossing, and its input capacitance is 36 fF per device at ss_hot.
 
-The noise of one device is 7.14 uV rms, so the pair adds 10.1 uV rms referred to the OTA input, against the 67 uV rms that a 70 dB SNDR at -6 dBFS allows for all noise in band. It is almost all flicker noise. As a hand check, a pure 1/f density of 83.5 nV/sqrt(Hz) at 1 kHz (the deck's spot figure at ss_hot) integrates from 10 Hz to 20 kHz to 83.5 nV x sqrt(1000 x ln 2000) = 7.3 uV rms, against 7.14 uV rms simulated. The loads and the rest of the OTA add to this, which the OTA's own noise run must show.
+The noise of one device is 7.09 uV rms, so the pair adds 10.0 uV rms referred to the OTA input, against the 67 uV rms that a 70 dB SNDR at -6 dBFS allows for all noise in band. It is almost all flicker noise. As a hand check, a pure 1/f density of 82.8 nV/sqrt(Hz) at 1 kHz (the deck's spot figure at ss_hot) integrates from 10 Hz to 20 kHz to 82.8 nV x sqrt(1000 x ln 2000) = 7.2 uV rms, against 7.09 uV rms simulated. The loads and the rest of the OTA add to this, which the OTA's own noise run must show. The sizing script keeps 10.1 uV rms, the figure of the run before the decks set wnflag (section 1.6), which moves its total by about 0.01 dB, until the OTA's noise run replaces the term.
 
 1.3 Comparator input pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -251,39 +251,39 @@ The code test leaves the comparator 10 mV at its narrowest decision, so its inpu
      - mean at tt (mV)
      - sigma x sqrt(WL) at tt (mV um)
    * - 8 / 1, 4
-     - 2.92
-     - 2.85
+     - 2.91
+     - 2.83
      - -0.13
-     - 8.3
+     - 8.2
    * - 16 / 1, 4
-     - 1.93
-     - 1.89
+     - 1.92
+     - 1.88
      - -0.12
      - 7.7
    * - 24 / 1, 8
      - 1.49
-     - 1.52
+     - 1.51
      - 0.07
      - 7.3
    * - 32 / 1, 8
      - 1.40
-     - 1.21
+     - 1.20
      - -0.05
      - 7.9
    * - 16 / 0.5, 4
-     - 2.76
-     - 2.53
+     - 2.78
+     - 2.54
      - -0.04
-     - 7.8
+     - 7.9
    * - 24 / 0.5, 8
-     - 2.15
-     - 2.18
+     - 2.17
+     - 2.19
      - 0.16
      - 7.5
 
-The product sigma x sqrt(WL) stays between 7.3 and 8.3 mV um, so the deck follows area scaling as a hand calculation expects. From the 8 / 1 pair it predicts 1.46 mV for 32 / 1, against 1.40 mV drawn from the samples. The comparator pair is 32 / 1 um per side in eight fingers, with a pair sigma of 1.40 mV at tt and 1.21 mV at ss_hot, or 4.2 mV at 3 sigma before the latch adds its share. An earlier run set the seed with ``set rndseed``, which does not reach the draws of the kit's mismatch models in ngspice-45, so its figures changed from run to run. The deck now seeds with ``setseed``, and two runs give the same figures.
+The product sigma x sqrt(WL) stays between 7.3 and 8.2 mV um, so the deck follows area scaling as a hand calculation expects. From the 8 / 1 pair it predicts 1.46 mV for 32 / 1, against 1.40 mV drawn from the samples. The comparator pair is 32 / 1 um per side in eight fingers, with a pair sigma of 1.40 mV at tt and 1.20 mV at ss_hot, or 4.2 mV at 3 sigma before the latch adds its share. An earlier run set the seed with ``set rndseed``, which does not reach the draws of the kit's mismatch models in ngspice-45, so its figures changed from run to run. The deck now seeds with ``setseed``, and two runs give the same figures.
 
-Fingers of 1 um by 1 um cannot be simulated with mismatch. In the tt_mm corner their draws give a negative Dsub and Pclm, and ngspice stops on the BSIM4 parameter check. No variant uses that size.
+Fingers of 1 um by 1 um simulate with mismatch once wnflag is set (section 1.6). Without it, 4 um in four such fingers is binned by its total width, gets a negative Dsub and Pclm, and stops ngspice on the BSIM4 parameter check even at tt. No variant uses that size.
 
 1.4 Symmetry of the matched pairs after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -534,4 +534,4 @@ As a hand check, the fan-out-of-four delay of an inverter is estimated as C VDD 
 
 The estimate is 23 % to 27 % under the simulation. Part of the gap is the Miller charge that C leaves out (twice E / VDD2 is 29.8 fF against 21.8 fF), and the estimate also takes a step at the input, where the deck drives a fan-out-of-four edge. The pfet is drawn twice as wide as the nfet, so the two on-currents and the rise and fall delays are almost equal and the threshold sits near 0.68 V.
 
-The deck sets the ngspice option wnflag, so that each device is binned by its finger width, as the kit's models are made. Without it ngspice bins a device by its total width, and the four-finger inverter (4 um in four fingers) stops on the BSIM4 parameter check at tt. The older decks of sections 1.1 to 1.3 do not set it. One point was checked, the gm of the 48 / 0.35 um pfet at ss_hot, which moves from 126.16 uS to 125.89 uS with it.
+Every deck sets the ngspice option wnflag, so that each device is binned by its finger width, as the kit's models are made. Without it ngspice bins a device by its total width, and the four-finger inverter (4 um in four fingers) stops on the BSIM4 parameter check at tt. The figures of sections 1.1 to 1.3 were re-run with it at commit 2ab1ad6. They moved by at most 6.4 % (the noise of the 32 / 1 pfet), devices with fingers of 7 um or more and single fingers did not move, the mismatch draws stayed the same, and no size chosen there changed.
