@@ -50,21 +50,27 @@ proc deck_status {deck kit_root} {
         [expr {[string first $library $output] >= 0}]
 }
 
-# Variants of the logic deck, from its own table
-set channel [open [file join $root benches char logic.sp]]
-set logic_text [read $channel]
-close $channel
-if {![regexp -line {^set variants\s*=\s*\(([^)]*)\)} $logic_text -> logic_variants]} {
-    error "char.test: no variants table in benches/char/logic.sp"
+# Variants of a deck, from its own table
+proc deck_variants {deck} {
+    global root
+    set channel [open [file join $root benches char $deck.sp]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^set variants\s*=\s*\(([^)]*)\)} $text -> variants]} {
+        error "char.test: no variants table in benches/char/$deck.sp"
+    }
+    return $variants
 }
+
+set logic_variants [deck_variants logic]
 
 proc variant_figures {output variant} {
     regexp -all -line "^\\w+\\.\\w+\\.$variant = " $output
 }
 
-# Lines in which the logic deck says why it stopped
-proc deck_messages {output} {
-    lsearch -all -inline [split $output \n] {logic.sp: *}
+# Lines in which a deck says why it stopped
+proc deck_messages {deck output} {
+    lsearch -all -inline [split $output \n] "$deck.sp: *"
 }
 
 # Stand-ins for the logic netlists in TREE/build/netlist/sim, one kind for
@@ -151,7 +157,7 @@ test char-4 {logic netlists without the kit's devices stop the deck before any f
     lassign [deck_run logic $kit_root $folder] code output
     removeDirectory plain_tree
     set first [lindex $logic_variants 0]
-    list $code [figure_count $output] [expr {[deck_messages $output]
+    list $code [figure_count $output] [expr {[deck_messages logic $output]
         eq [list "logic.sp: $first at tt: no leakage, on-current or capacitance"]}]
 } -result {1 0 1}
 
@@ -163,34 +169,67 @@ test char-5 {a logic gate that never switches stops the deck before its figures}
     removeDirectory stuck_tree
     lassign $logic_variants first second
     list $code [expr {[variant_figures $output $first] > 0}] \
-        [variant_figures $output $second] [expr {[deck_messages $output]
+        [variant_figures $output $second] [expr {[deck_messages logic $output]
         eq [list "logic.sp: $second at tt: no FO4 delay or charge"]}]
 } -result {1 1 0 1}
 
 # ============================================================================
-# Missing netlists and bogus operating points of the mirror deck
+# Stand-in kit and netlists of the mirror deck
 # ============================================================================
 
-set channel [open [file join $root benches char mirror.sp]]
-set mirror_text [read $channel]
-close $channel
-if {![regexp -line {^set variants\s*=\s*\(([^)]*)\)} $mirror_text -> mirror_variants]} {
-    error "char.test: no variants table in benches/char/mirror.sp"
+set mirror_variants [deck_variants mirror]
+
+# Figure NAME.CONDITION.VARIANT of a deck's output, or "" when not printed
+proc mirror_figure {output name condition variant} {
+    if {[regexp -line "^$name\\.$condition\\.$variant = (\\S+)\$" $output -> value]} {
+        return $value
+    }
+    return ""
 }
 
-# Lines in which the mirror deck says why it stopped
-proc mirror_messages {output} {
-    lsearch -all -inline [split $output \n] {mirror.sp: *}
+# A model library under TREE/kit with the corners the mirror deck loads,
+# each holding level 1 stand-ins of the two kit devices under their real
+# names, so that the deck reads their operating point as it reads the kit's.
+# mc_mm_switch is 1 in tt_mm and 0 elsewhere, as in the kit. In tt_mm each
+# device has its own random source resistance, which gives the pfet pairs a
+# spread. Returns TREE/kit, for PDK_ROOT.
+proc mirror_kit {tree} {
+    set kit [file join $tree kit]
+    set folder [file join $kit sky130A libs.tech combined]
+    file mkdir $folder
+    set lines {}
+    foreach {corner mm} {tt_mm 1 tt 0 ss 0 ff 0} {
+        lappend lines ".lib $corner" ".param mc_mm_switch=$mm"
+        foreach {type polarity threshold} {nfet nmos 0.4 pfet pmos -0.4} {
+            lappend lines \
+                ".subckt sky130_fd_pr__${type}_01v8_lvt d g s b w=1 l=1 nf=1" \
+                ".param shift = {mc_mm_switch * agauss(0, 1k, 1)}" \
+                "rs s s1 {10k + shift}" \
+                "msky130_fd_pr__${type}_01v8_lvt d g s1 b stand w={w * 1e-6} l={l * 1e-6}" \
+                ".model stand $polarity level=1 vto=$threshold kp=50u lambda=0.05" \
+                ".ends"
+        }
+        lappend lines ".endl $corner"
+    }
+    set channel [open [file join $folder sky130.lib.spice] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $kit
 }
 
 # Stand-ins for the mirror netlists in TREE/build/netlist/sim, one entry for
 # each variant in the deck's order; returns TREE/build/char, where the deck
-# runs. An entry is "missing", for no file, or a dict of node levels that
-# replace the normal ones. A level is {normal mm}, the second taken in the
-# _mm corners only, because the kit's mc_mm_switch is 1 there and 0 in tt.
-# Every node is held by a source to ground and OUT1 has 1 MOhm to the rail.
-# The stand-ins hold no devices, so a deck that passes the rail check at tt
-# stops on the operating point of the devices.
+# runs. An entry is "missing", for no file, or a dict that may hold:
+#   node levels (IN BIAS XR XOUT1), each {normal mm}, the second taken in
+#     tt_mm only, in place of the normal ones
+#   track OFFSET, which holds XOUT1 at OUT1 plus OFFSET instead
+#   devices 1, which adds the mirror and cascode devices that the deck reads
+#   copy 1, which makes OUT1 carry the copy described at mirror_copy
+# Every node is held by a source to ground, and without a copy OUT1 has
+# 1 MOhm to the rail. With a copy, IN has a resistor instead, which puts it
+# at its normal level with the full reference current, and the copy scales
+# with that current, so that it is short of its value at every step of the
+# ramp but the last.
 proc mirror_standins {tree entries} {
     global mirror_variants
     if {[llength $entries] != [llength $mirror_variants]} {
@@ -200,16 +239,44 @@ proc mirror_standins {tree entries} {
     file mkdir $folder [file join $tree build char]
     foreach variant $mirror_variants entry $entries {
         if {$entry eq "missing"} continue
-        if {[string match mirror_p_* $variant]} {
+        set p [string match mirror_p_* $variant]
+        if {$p} {
             set levels {IN 0.6 BIAS 0.48 XR 0.96 XOUT1 0.96}
+            lassign {pfet 40 64 16u} type width_r width_out1 copy
         } else {
             set levels {IN 0.55 BIAS 0.6 XR 0.1 XOUT1 0.1}
+            lassign {nfet 16 16 10u} type width_r width_out1 copy
         }
-        set lines [list ".subckt $variant IN BIAS OUT1 RAIL" "rout OUT1 RAIL 1meg"]
+        set lines [list ".subckt $variant IN BIAS OUT1 RAIL"]
         dict for {node level} $levels {
+            if {$node eq "IN" && [dict exists $entry copy]} {
+                lappend lines [expr {$p ? "rIN IN RAIL 60k" : "rIN IN 0 55k"}]
+                continue
+            }
+            if {$node eq "XOUT1" && [dict exists $entry track]} {
+                lappend lines "bXOUT1 XOUT1 0 v = v(OUT1) + [dict get $entry track]"
+                continue
+            }
             set level [expr {[dict exists $entry $node] ? [dict get $entry $node] : [list $level $level]}]
             lassign $level normal mm
             lappend lines "v$node $node 0 {$normal + ($mm - $normal) * mc_mm_switch}"
+        }
+        if {[dict exists $entry devices]} {
+            set device sky130_fd_pr__${type}_01v8_lvt
+            lappend lines \
+                "XMR XR IN RAIL RAIL $device L=2 W=$width_r nf=8" \
+                "XMOUT1 XOUT1 IN RAIL RAIL $device L=2 W=$width_out1 nf=8" \
+                "XCOUT1 XOUT1 BIAS XR RAIL $device L=0.5 W=32 nf=8"
+        }
+        if {[dict exists $entry copy]} {
+            set sign [expr {$p ? "-" : "+"}]
+            set ends [expr {$p ? "RAIL OUT1" : "OUT1 RAIL"}]
+            set scale [expr {$p ? "(v(RAIL) - v(IN)) / 0.6" : "v(IN) / 0.55"}]
+            lappend lines \
+                ".param mismatch = {mc_mm_switch * agauss(0, 0.01, 1)}" \
+                "bcopy $ends i = $copy * $scale * (1 + mismatch + [mirror_copy v(OUT1)]) $sign (v(OUT1) - 0.6) / 1000meg"
+        } else {
+            lappend lines "rout OUT1 RAIL 1meg"
         }
         lappend lines .ends
         set channel [open [file join $folder $variant.spice] w]
@@ -219,23 +286,39 @@ proc mirror_standins {tree entries} {
     return [file join $tree build char]
 }
 
-proc mirror_run {name entries} {
-    global kit_root
-    set folder [mirror_standins [makeDirectory $name] $entries]
-    lassign [deck_run mirror $kit_root $folder] code output
-    removeDirectory $name
-    list $code [figure_count $output] [mirror_messages $output]
+# Relative change of the copy with its output level. It is 0 from 0.151 V
+# to 0.899 V, 1.05 % from 0.101 V to 0.150 V and from 0.900 V to 0.949 V
+# (negative there), and 0.95 % (negative above) in the next 50 mV outward,
+# which is inside the 1 % of the deck. Further out it is 1.05 % again. The
+# copy has 1000 MOhm besides, which moves it by less than 0.005 % over the
+# range. Both ends of the compliance are thus the sweep steps next to the
+# nearer 1.05 % bands, 0.151 V and 0.899 V.
+proc mirror_copy {level} {
+    return "($level <= 0.0505 ? 0.0105 : $level <= 0.1005 ? 0.0095 : $level <= 0.1505 ? 0.0105 : $level < 0.8995 ? 0 : $level < 0.9495 ? -0.0105 : $level < 0.9995 ? -0.0095 : 0.0105)"
 }
+
+# Runs the mirror deck on stand-ins for both the kit and the netlists;
+# returns {exit-code figure-lines messages output}
+proc mirror_run {name entries} {
+    set tree [makeDirectory $name]
+    set kit [mirror_kit $tree]
+    set folder [mirror_standins $tree $entries]
+    lassign [deck_run mirror $kit $folder] code output
+    removeDirectory $name
+    list $code [figure_count $output] [deck_messages mirror $output] $output
+}
+
+# ============================================================================
+# Missing netlists and bogus operating points of the mirror deck
+# ============================================================================
 
 test char-6 {a missing sim netlist stops the mirror deck before any figure} -body {
     lmap variant $mirror_variants {
         set entries [lmap other $mirror_variants {
             expr {$other eq $variant ? "missing" : {}}
         }]
-        set folder [mirror_standins [makeDirectory missing_$variant] $entries]
-        lassign [deck_run mirror $kit_root $folder] code output
-        removeDirectory missing_$variant
-        list $code [figure_count $output] \
+        lassign [mirror_run missing_$variant $entries] code figures messages output
+        list $code $figures \
             [expr {[string first ../netlist/sim/$variant.spice $output] >= 0}]
     }
 } -result {{1 0 1} {1 0 1}}
@@ -263,5 +346,36 @@ test char-9 {nodes within 1 mV of the rails pass the rail check of the mirror de
     lassign [mirror_run rail_edge [list $mirror_edges {IN {1.2005 1.2005} BIAS {-0.0005 -0.0005} XR {1.2005 1.2005} XOUT1 {-0.0005 -0.0005}}]] code figures messages
     list $code $figures [expr {$messages eq [list "mirror.sp: $p at tt: no device operating point"]}]
 } -result {1 0 1}
+
+# ============================================================================
+# Compliance and output resistance of the mirror deck
+# ============================================================================
+
+# XOUT1 follows OUT1 0.5 mV high, so it passes the rail check of the sweep
+test char-10 {the mirror deck reads the compliance, ratio and output resistance of a known copy} -body {
+    set copy {devices 1 copy 1 track 0.0005}
+    lassign [mirror_run copy [list $copy $copy]] code figures messages output
+    set values [lmap variant $mirror_variants {
+        lmap name {ratio_out1 low_v_out1 high_v_out1 headroom_v_out1 rout_mohm_out1} {
+            mirror_figure $output $name tt $variant
+        }
+    }]
+    set expected {{1.6 0.151 0.899 0.301 1000} {1 0.151 0.899 0.151 1000}}
+    set near [lmap row $values want $expected {
+        lmap value $row target $want {
+            expr {[string is double -strict $value] && abs($value - $target) < 1e-6 * $target}
+        }
+    }]
+    list $code $messages $near
+} -result {0 {} {{1 1 1 1 1} {1 1 1 1 1}}}
+
+test char-11 {X 2 mV above VDD in the output sweep stops the mirror deck before the compliance} -body {
+    lassign $mirror_variants p n
+    set copy {devices 1 copy 1 track 0.0005}
+    lassign [mirror_run sweep_rail [list {devices 1 copy 1 track 0.002} $copy]] code figures messages output
+    list $code [expr {[mirror_figure $output ratio_out1 tt $p] ne ""}] \
+        [mirror_figure $output low_v_out1 tt $p] \
+        [expr {$messages eq [list "mirror.sp: $p at tt in the output sweep: xout1 is not between the rails"]}]
+} -result {1 1 {} 1}
 
 cleanupTests

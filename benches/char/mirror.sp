@@ -14,16 +14,25 @@ mirror
 * without the netlists. Their figures and those of the Monte Carlo are held
 * back and printed last.
 
-* The Monte Carlo circuit is loaded second. Each load costs more than the
-* one before it, and this one holds about 8000 devices, each with its own
-* mismatch models, so loaded last it took about 18 minutes against 2 here.
+* Each load of the kit takes about 6 s longer than the one before it, and a
+* load of the _mm corner grows faster than its device count. The Monte
+* Carlo therefore runs in batches of 100 copies, two for each variant. One
+* circuit of all 400 copies took 15 minutes to load.
 
-* With an ideal source forcing the reference, the operating point at ff and
-* -40 C settles with IN of the p mirror near -421 V, and the same was seen at
-* ss and -40 C with IN at -333 V. IN is given a nodeset near its normal
-* level, which every operating point and the first point of every DC sweep
-* start from. IN, BIAS and both X nodes are checked against the rails after
-* each analysis, and a node outside stops the deck before its figures.
+* With ideal sources forcing the reference and bias currents, a plain
+* operating point at -40 C puts IN of the p mirror between -214 V and -247 V
+* in every corner, and a nodeset on IN does not prevent it at the crossing.
+* Both currents are therefore scaled by the voltage of ramp, and every
+* analysis of a mirror is a DC sweep that raises ramp from 0 to 1 in steps of
+* 0.1, so each solution starts from the one below it and the first from no
+* current at all. The output sweep repeats the ramp at every output step.
+* IN, BIAS and both X nodes are checked against the rails over every point,
+* and a node outside stops the deck before its figures.
+
+* Reltol is tightened to 1e-5, because at the default each ramp ends with IN
+* up to 0.3 mV away from its neighbours in the output sweep (p mirror at ff
+* and -40 C), which at a gm/ID near 10 moves the copy by about 0.3 % from one
+* output step to the next.
 
 * The netlist is built with circbyline so that the model corner can change
 * inside one run. The kit path is set with setcs and passed in quotes
@@ -66,13 +75,14 @@ set variants = ( mirror_p_w40_l2_wc40_lc0p5_r1p6_f10_b8 mirror_n_w16_l2_wc32_lc0
 set types    = ( p    n    )
 set devices  = ( pfet nfet )
 set biases   = ( 2u   4u   )
-set guesses  = ( 0.6  0.55 )
 let count    = 2
 
 let reference = 10u
 let nominal   = 0.6
 let step      = 1m
 let tolerance = 0.01
+let ramp_step = 0.1
+let ramps     = floor(1 / ramp_step + 0.5) + 1
 
 * A node that sits on a rail in the output sweep comes out a few fV past it,
 * so the rail check allows 1 mV
@@ -81,6 +91,8 @@ let slack     = 1m
 * Monte Carlo at tt_mm, and the pfet pair at the p mirror's two-finger unit
 * and current density
 let samples   = 200
+let batch     = 100
+let batches   = samples / batch
 set pair      = pfet_w8_l2_f2
 let pair_w    = 8
 let pair_l    = 2
@@ -95,13 +107,15 @@ let nfet_high = 8.2
 * made after an analysis belongs to that analysis and is gone after the next
 let c          = 1
 let k          = 1
+let b          = 1
+let j          = 1
 let n          = 1
-let id         = 0
+let sample     = 0
 let supply     = 1.2
 let pair_mean  = 0
 let pair_sigma = 0
-let mc_mean    = vector(count) * 0
-let mc_sigma   = vector(count) * 0
+let mc_sum     = vector(count) * 0
+let mc_square  = vector(count) * 0
 let gm_ids     = vector(count) * 0
 let areas_r    = vector(count) * 0
 let areas_out1 = vector(count) * 0
@@ -126,10 +140,19 @@ end
 circbyline .end
 
 option temp = 27
+option reltol = 1e-5
 op
 let offset = vector(samples)
 let n = 1
 while n <= samples
+  foreach node ga gb
+    let inside = 0
+    let inside = (v({$node}{$&n}) ge -slack) * (v({$node}{$&n}) le supply + slack)
+    if inside = 0
+      echo "mirror.sp: pfet pair $&n at tt_mm: $node is not between the rails"
+      quit 1
+    end
+  end
   let offset[n - 1] = v(ga$&n) - v(gb$&n)
   let n = n + 1
 end
@@ -141,80 +164,79 @@ if found = 0
   echo "mirror.sp: no spread of the pfet pairs"
   quit 1
 end
-remcirc
 
 * ============================================================================
 * Copy ratio mismatch at tt
 * ============================================================================
 
 * Every device of every copy draws its own mismatch, cascodes and bias
-* stacks included
-circbyline * mirror tt_mm
-circbyline .lib \"$kit\" tt_mm
-circbyline .option wnflag=1
-let k = 1
-while k <= count
-  circbyline .include ../netlist/sim/$variants[$&k].spice
-  let k = k + 1
-end
-circbyline vdd vdd 0 1.2
-let k = 1
-while k <= count
-  strcmp side $types[$&k] p
-  let n = 1
-  while n <= samples
-    let id = k * 1000 + n
-    if $side = 0
-      circbyline x$&id in$&id bias$&id out$&id vdd $variants[$&k]
-      circbyline iref$&id in$&id 0 dc $&reference
-      circbyline ibias$&id bias$&id 0 dc $biases[$&k]
-    else
-      circbyline x$&id in$&id bias$&id out$&id 0 $variants[$&k]
-      circbyline iref$&id vdd in$&id dc $&reference
-      circbyline ibias$&id vdd bias$&id dc $biases[$&k]
-    end
-    circbyline vout$&id out$&id 0 dc $&nominal
-    circbyline .nodeset v(in$&id)=$guesses[$&k]
-    let n = n + 1
-  end
-  let k = k + 1
-end
-circbyline .end
-
-option temp = 27
-let supply = 1.2
-op
+* stacks included. Both netlists are included in every batch, so that a
+* missing one stops the first.
 let k = 1
 while k <= count
   set variant = $variants[$&k]
-  let ratio = vector(samples)
-  let n = 1
-  while n <= samples
-    let id = k * 1000 + n
-    foreach node in bias
-      let inside = 0
-      let inside = (vecmin(v({$node}{$&id})) ge -slack) * (vecmax(v({$node}{$&id})) le supply + slack)
-      if inside = 0
-        echo "mirror.sp: $variant sample $&n at tt_mm: $node is not between the rails"
-        quit 1
-      end
+  strcmp side $types[$&k] p
+  let b = 1
+  while b <= batches
+    remcirc
+    circbyline * mirror tt_mm $variant batch $&b
+    circbyline .lib \"$kit\" tt_mm
+    circbyline .option wnflag=1
+    let j = 1
+    while j <= count
+      circbyline .include ../netlist/sim/$variants[$&j].spice
+      let j = j + 1
     end
-    foreach node xr xout1
-      let inside = 0
-      let inside = (vecmin(v(x{$&id}.{$node})) ge -slack) * (vecmax(v(x{$&id}.{$node})) le supply + slack)
-      if inside = 0
-        echo "mirror.sp: $variant sample $&n at tt_mm: $node is not between the rails"
-        quit 1
+    circbyline vdd vdd 0 1.2
+    circbyline vramp ramp 0 dc 1
+    let n = 1
+    while n <= batch
+      if $side = 0
+        circbyline x$&n in$&n bias$&n out$&n vdd $variant
+        circbyline gref$&n in$&n 0 ramp 0 $&reference
+        circbyline gbias$&n bias$&n 0 ramp 0 $biases[$&k]
+      else
+        circbyline x$&n in$&n bias$&n out$&n 0 $variant
+        circbyline gref$&n vdd in$&n ramp 0 $&reference
+        circbyline gbias$&n vdd bias$&n ramp 0 $biases[$&k]
       end
+      circbyline vout$&n out$&n 0 dc $&nominal
+      let n = n + 1
     end
-    let ratio[n - 1] = abs(i(vout$&id)) / reference
-    let n = n + 1
+    circbyline .end
+
+    option temp = 27
+    option reltol = 1e-5
+    dc vramp 0 1 $&ramp_step
+    let last = length(v(ramp)) - 1
+    let n = 1
+    while n <= batch
+      let sample = (b - 1) * batch + n
+      foreach node in bias
+        let inside = 0
+        let inside = (vecmin(v({$node}{$&n})) ge -slack) * (vecmax(v({$node}{$&n})) le supply + slack)
+        if inside = 0
+          echo "mirror.sp: $variant sample $&sample at tt_mm: $node is not between the rails"
+          quit 1
+        end
+      end
+      foreach node xr xout1
+        let inside = 0
+        let inside = (vecmin(v(x{$&n}.{$node})) ge -slack) * (vecmax(v(x{$&n}.{$node})) le supply + slack)
+        if inside = 0
+          echo "mirror.sp: $variant sample $&sample at tt_mm: $node is not between the rails"
+          quit 1
+        end
+      end
+      let ratio = abs(i(vout$&n)[last]) / reference
+      let mc_sum[k - 1]    = mc_sum[k - 1] + ratio
+      let mc_square[k - 1] = mc_square[k - 1] + ratio^2
+      let n = n + 1
+    end
+    let b = b + 1
   end
-  let mc_mean[k - 1]  = mean(ratio)
-  let mc_sigma[k - 1] = sqrt(mean(ratio * ratio) - mean(ratio)^2) / mean(ratio)
   let k = k + 1
 end
-remcirc
 
 * ============================================================================
 * Copy ratio, compliance and output resistance
@@ -227,42 +249,43 @@ while c <= conditions
 
 * Netlist
   if $reload[$&c] = 1
-    if c > 1
-      remcirc
-    end
+    remcirc
     circbyline * mirror $corners[$&c]
     circbyline .lib \"$kit\" $corners[$&c]
     circbyline .option wnflag=1
-    let k = 1
-    while k <= count
-      circbyline .include ../netlist/sim/$variants[$&k].spice
-      let k = k + 1
+    let j = 1
+    while j <= count
+      circbyline .include ../netlist/sim/$variants[$&j].spice
+      let j = j + 1
     end
     circbyline vdd vdd 0 1.2
+    circbyline vramp ramp 0 dc 1
     let k = 1
     while k <= count
       strcmp side $types[$&k] p
       if $side = 0
         circbyline x$&k in$&k bias$&k out$&k vdd $variants[$&k]
-        circbyline iref$&k in$&k 0 dc $&reference
-        circbyline ibias$&k bias$&k 0 dc $biases[$&k]
+        circbyline gref$&k in$&k 0 ramp 0 $&reference
+        circbyline gbias$&k bias$&k 0 ramp 0 $biases[$&k]
       else
         circbyline x$&k in$&k bias$&k out$&k 0 $variants[$&k]
-        circbyline iref$&k vdd in$&k dc $&reference
-        circbyline ibias$&k vdd bias$&k dc $biases[$&k]
+        circbyline gref$&k vdd in$&k ramp 0 $&reference
+        circbyline gbias$&k vdd bias$&k ramp 0 $biases[$&k]
       end
       circbyline vout$&k out$&k 0 dc $&nominal
-      circbyline .nodeset v(in$&k)=$guesses[$&k]
       let k = k + 1
     end
     circbyline .end
   end
 
   option temp = $temps[$&c]
+  option reltol = 1e-5
   alter vdd dc = $supplies[$&c]
 
-* Operating point at 0.6 V
-  op
+* Operating point at 0.6 V, the last point of the ramp. The device
+* parameters read after a DC sweep are those of its last point.
+  dc vramp 0 1 $&ramp_step
+  let last = length(v(ramp)) - 1
   let k = 1
   while k <= count
     set variant = $variants[$&k]
@@ -306,14 +329,14 @@ while c <= conditions
     let l_r    = @m.x{$&k}.xmr.{$model}[l]
     let l_out1 = @m.x{$&k}.xmout1.{$model}[l]
     if $side = 0
-      let vds_r    = supply - v(x{$&k}.xr)
-      let vds_out1 = supply - v(x{$&k}.xout1)
+      let vds_r    = supply - v(x{$&k}.xr)[last]
+      let vds_out1 = supply - v(x{$&k}.xout1)[last]
     else
-      let vds_r    = v(x{$&k}.xr)
-      let vds_out1 = v(x{$&k}.xout1)
+      let vds_r    = v(x{$&k}.xr)[last]
+      let vds_out1 = v(x{$&k}.xout1)[last]
     end
-    let ratio       = abs(i(vout$&k)) / reference
-    let vbias       = v(bias$&k)
+    let ratio       = abs(i(vout$&k)[last]) / reference
+    let vbias       = v(bias$&k)[last]
     let margin_r    = vds_r - vdsat_r
     let margin_out1 = vds_out1 - vdsat_out1
     let found = 0
@@ -333,25 +356,33 @@ while c <= conditions
 * small-signal parameters. gm/ID and the areas of the mirror devices are
 * kept for the Pelgrom estimate.
     if c = 1
+      unlet drawn rout_hand
       let drawn = w_out1 / w_r
       let rout_hand = (gm_c + gmbs_c) / (gds_c * gds_m) / 1meg
       let gm_ids[k - 1]     = gm_m / id_m
       let areas_r[k - 1]    = w_r * l_r / 1p
       let areas_out1[k - 1] = w_out1 * l_out1 / 1p
+      let found = 0
+      let found = length(drawn) * length(rout_hand)
+      if found = 0
+        echo "mirror.sp: $variant at $name: no hand figures"
+        quit 1
+      end
       echo "ratio_drawn_out1.{$name}.{$variant} = $&drawn"
       echo "rout_hand_mohm_out1.{$name}.{$variant} = $&rout_hand"
     end
     let k = k + 1
   end
 
-* Output sweep from rail to rail. The compliance is the unbroken range
-* around 0.6 V in which the copy stays within 1 % of its value at 0.6 V, and
-* an end that reaches the rail is printed as the rail. The output
-* resistance is the slope over one step either side of 0.6 V.
+* Output sweep from rail to rail, with the ramp inside each step. The
+* compliance is the unbroken range around 0.6 V in which the copy stays
+* within 1 % of its value at 0.6 V, and an end that reaches the rail is
+* printed as the rail. The output resistance is the slope over one step
+* either side of 0.6 V.
   let k = 1
   while k <= count
     set variant = $variants[$&k]
-    dc vout$&k 0 $&supply $&step
+    dc vramp 0 1 $&ramp_step vout$&k 0 $&supply $&step
     foreach node in bias
       let inside = 0
       let inside = (vecmin(v({$node}{$&k})) ge -slack) * (vecmax(v({$node}{$&k})) le supply + slack)
@@ -371,18 +402,19 @@ while c <= conditions
 
     let level   = v(out$&k)
     let current = i(vout$&k)
+    let full    = abs(v(ramp) - 1) lt ramp_step / 2
     let last    = length(level) - 1
-    let at      = floor(nominal / step + 0.5)
+    let at      = floor(nominal / step + 0.5) * ramps + ramps - 1
     let found = 0
-    let found = (last gt at) * (abs(level[at] - nominal) lt step / 2)
+    let found = (last gt at + ramps) * (abs(level[at] - nominal) lt step / 2) * full[at]
     if found = 0
       echo "mirror.sp: $variant at $name: no sweep point at 0.6 V"
       quit 1
     end
 
     let drift    = abs(current / current[at] - 1)
-    let out_low  = (drift gt tolerance) * (level lt nominal)
-    let out_high = (drift gt tolerance) * (level gt nominal)
+    let out_low  = (drift gt tolerance) * (level lt nominal) * full
+    let out_high = (drift gt tolerance) * (level gt nominal) * full
     if vecmax(out_low) > 0
       let low = vecmax(out_low * level) + step
     else
@@ -399,7 +431,7 @@ while c <= conditions
     else
       let headroom = low
     end
-    let rout = -(level[at + 1] - level[at - 1]) / (current[at + 1] - current[at - 1]) / 1meg
+    let rout = -(level[at + ramps] - level[at - ramps]) / (current[at + ramps] - current[at - ramps]) / 1meg
 
     let found = 0
     let found = length(low) * length(high) * length(headroom) * length(rout)
@@ -426,6 +458,8 @@ end
 * where A is the pair figure sigma x sqrt(WL). Only the mirror devices
 * count, because an error at the cascode reaches the output divided by the
 * cascode's intrinsic gain.
+let mc_mean  = mc_sum / samples
+let mc_sigma = sqrt(mc_square / samples - mc_mean^2) / mc_mean
 let found = 0
 let found = vecmin(gm_ids * areas_r * areas_out1 * mc_sigma) gt 0
 if found = 0
