@@ -351,11 +351,11 @@ The mirror devices are 2 um long for output resistance and matching, and as wide
 
 The X nodes of the n mirror are images of each other, which ``signoff extract`` and cells/symmetry.tcl show (``tclsh cells/symmetry.tcl --pairs "xr xout1 IN OUT1"`` on the extracted netlist, at commit dc57dd8). The X nodes total 18.186 fF and 18.171 fF (0.08 %), their couplings to BIAS differ by 0.20 % and to VSS by 0.09 %, and their junctions are equal. Their couplings to IN and OUT1 differ by 2.1 fF each way, because every mirror gate sits on IN, and IN totals 34.2 fF against 14.3 fF for OUT1 for the same reason. Neither difference comes from the drawing, and neither moves a DC copy. The p mirror has no image pair, so it has no such figure.
 
-The table gives the figures of mirror.sp (``make simnetlists``, then ``ngspice -b ../../benches/char/mirror.sp`` from build/char, the deck of commit 06c5724), each output held at 0.6 V by a source. The compliance is the unbroken output range around 0.6 V in which the copy stays within 1 % of its value there, and the headroom is its distance from the rail that feeds the output.
+The table gives the figures of mirror.sp (``make simnetlists``, then ``ngspice -b ../../benches/char/mirror.sp`` from build/char, at commit ca5f700, 10 minutes on one core), each output held by a source. The compliance is the unbroken output range around 0.6 V in which the copy stays within 1 % of its value there, and the headroom is its distance from the rail that feeds the output.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 10 10 12 12 11 11
+   :widths: 34 12 12 16 12 14
 
    * - Variant
      - Condition
@@ -363,37 +363,132 @@ The table gives the figures of mirror.sp (``make simnetlists``, then ``ngspice -
      - 1 % range (V)
      - headroom (V)
      - Rout (MOhm)
-     - VDS - vdsat, reference (mV)
    * - mirror_p_w40_l2_wc40_lc0p5_r1p6_f10_b8
      - tt
-     - 1.6007
+     - 1.6006
      - 0 to 0.839
      - 0.361
      - 2.76
-     - 105
    * -
      - ss_hot
      - 1.6019
      - 0 to 0.831
      - 0.369
      - 3.11
-     - 113
+   * -
+     - crossing
+     - 1.5923
+     - 0.123 to 0.812
+     - 0.328
+     - 2.16
+   * -
+     - ff_cold
+     - 1.5983
+     - 0.104 to 0.840
+     - 0.360
+     - 2.29
    * - mirror_n_w16_l2_wc32_lc0p5_r1_f8_b6
      - tt
      - 1.0013
-     - 0.288 to 1.06
+     - 0.288 to 1.060
      - 0.288
      - 3.91
-     - 5.9
    * -
      - ss_hot
      - 1.0014
      - 0.275 to 1.123
      - 0.275
      - 4.36
-     - 3.9
+   * -
+     - crossing
+     - 0.9997
+     - 0.297 to 1.028
+     - 0.297
+     - 3.67
+   * -
+     - ff_cold
+     - 1.0010
+     - 0.314 to 0.994
+     - 0.314
+     - 3.40
 
-At tt the copy ratios are within 0.05 % of the drawn width ratios of 1.6 and 1, and the output resistance is within 10 % of the hand value (gm + gmbs) / (gds gds) of the output cascode and mirror device at their operating point (2.52 MOhm against 2.76 MOhm for the p mirror, 3.55 MOhm against 3.91 MOhm for the n mirror). The deck stops at the crossing, where the operating point of the p mirror leaves IN outside the rails, so the crossing, ff_cold and the Monte Carlo figures are not given yet (signoff/pending). The n mirror's devices sit only 4 mV to 6 mV above their saturation voltage at 0.6 V, which the stack of six leaves, while the p mirror keeps about 0.1 V. The p mirror needs about 0.36 V from VDD for a 1 % copy, more than the 0.27 V that the OTA tail has at the crossing (section 1.2), which the OTA design must take up.
+The bias level and the margin of the mirror devices over their saturation voltage at 0.6 V are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 19 19
+
+   * - Variant
+     - Condition
+     - V(BIAS) (V)
+     - VDS - vdsat, reference (mV)
+     - VDS - vdsat, output (mV)
+   * - mirror_p_w40_l2_wc40_lc0p5_r1p6_f10_b8
+     - tt
+     - 0.477
+     - 106
+     - 106
+   * -
+     - ss_hot
+     - 0.467
+     - 113
+     - 115
+   * -
+     - crossing
+     - 0.238
+     - 106
+     - 97
+   * -
+     - ff_cold
+     - 0.473
+     - 95
+     - 94
+   * - mirror_n_w16_l2_wc32_lc0p5_r1_f8_b6
+     - tt
+     - 0.615
+     - 5.9
+     - 6.5
+   * -
+     - ss_hot
+     - 0.620
+     - 3.9
+     - 4.6
+   * -
+     - crossing
+     - 0.672
+     - 11.5
+     - 11.4
+   * -
+     - ff_cold
+     - 0.619
+     - 10.0
+     - 10.4
+
+At tt the copy ratios are within 0.13 % of the drawn width ratios of 1.6 and 1, and the output resistance is within 10 % of the hand value (gm + gmbs) / (gds gds) of the output cascode and mirror device at their operating point (2.56 MOhm against 2.76 MOhm for the p mirror, 3.55 MOhm against 3.91 MOhm for the n mirror). With ideal sources forcing the currents, a plain operating point at -40 C puts IN of the p mirror below -200 V in every process corner, so the deck raises both currents from zero in a DC sweep and stops if IN, BIAS or an X node leaves the rails. The n mirror's devices sit only 4 mV to 12 mV above their saturation voltage at 0.6 V, which the stack of six leaves, while the p mirror keeps about 0.1 V. The p mirror needs 0.33 V to 0.37 V from VDD for a 1 % copy, more than the 0.27 V that the OTA tail has at the crossing (section 1.2), which the OTA design must take up.
+
+The spread of the copy ratio is taken from 200 copies of each variant in the tt_mm corner with the seed fixed at 20261223 by ``setseed``, every device drawing its own mismatch. The Pelgrom estimate is gm/ID of the mirror device times sigma(dVT) = A / sqrt(2) x sqrt(1/(WL)ref + 1/(WL)out), where A is a pair figure sigma x sqrt(WL). For the n mirror A is the 7.3 mV um to 8.2 mV um of section 1.3. The datasheet has no pfet figure, so the deck also draws 200 pairs of diode-connected pfets of 8 / 2 um in two fingers, the p mirror's unit, at its current of 2 uA, which give a sigma of 3.26 mV (mean 0.42 mV), or 13.0 mV um. Only the mirror devices count, because an error at a cascode reaches the output divided by the cascode's intrinsic gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 14 18
+
+   * - Variant
+     - mean ratio
+     - sigma (%)
+     - gm/ID (1/V)
+     - Pelgrom estimate (%)
+   * - mirror_p_w40_l2_wc40_lc0p5_r1p6_f10_b8
+     - 1.6017
+     - 1.26
+     - 10.5
+     - 1.38
+   * - mirror_n_w16_l2_wc32_lc0p5_r1_f8_b6
+     - 1.0009
+     - 1.85
+     - 14.4
+     - 1.85 to 2.08
+
+Both spreads lie within 10 % of their estimates. With 200 copies each sigma is known to about 5 %.
 
 1.6 Logic gates
 ~~~~~~~~~~~~~~~
