@@ -7,8 +7,11 @@ export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VARIANTS := $(shell tclsh cells/views.tcl --names)
 MATCHED  := $(shell tclsh cells/symmetry.tcl --names)
+BLOCKS   := $(notdir $(wildcard blocks/*))
+BENCHES  := $(basename $(notdir $(wildcard benches/*.sch)))
 SOURCES  := $(wildcard cells/*.tcl cells/*/*.tcl)
 VIEWS    := $(wildcard cells/*/*.sch cells/*/*.sym)
+BLOCK_VIEWS := $(wildcard blocks/*/*.sch blocks/*/*.sym)
 
 .PHONY: all layouts netlists simnetlists symmetry rings signoff test sizing model clean
 
@@ -28,10 +31,17 @@ build/gds/.built: $(SOURCES)
 	klayout -b -r cells/outline.py -rd gds="$(VARIANTS:%=build/gds/%.gds)"
 	@touch $@
 
-netlists: $(VARIANTS:%=build/netlist/%.spice)
+netlists: $(VARIANTS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice) \
+    $(BENCHES:%=build/bench/%.sp)
 
 build/netlist/%.spice: cells/netlist.sh $(SOURCES) $(VIEWS)
 	sh cells/netlist.sh $*
+
+$(BLOCKS:%=build/netlist/%.spice): build/netlist/%.spice: cells/netlist.sh $(VIEWS) $(BLOCK_VIEWS)
+	sh cells/netlist.sh --block $*
+
+build/bench/%.sp: benches/%.sch cells/netlist.sh $(VIEWS) $(BLOCK_VIEWS)
+	sh cells/netlist.sh --bench $*
 
 # Netlists with junction areas, for the decks in benches/char
 simnetlists: $(VARIANTS:%=build/netlist/sim/%.spice)

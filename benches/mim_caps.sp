@@ -9,8 +9,10 @@ X1 t_cs1p b_cs1p t_cs1n b_cs1n t_cf1p b_cf1p t_cf1n b_cf1n 0
 X2 t_cf2p b_cf2p t_cf2n b_cf2n t_cu2p b_cu2p t_cu2n b_cu2n
 + t_cx2p b_cx2p t_cx2n b_cx2n t_cd2p b_cd2p t_cd2n b_cd2n 0
 + mimarray_u6p175_cf2p10_cf2n10_cu2p5_cu2n5_cx2p2_cx2n2_cd2p2_cd2n2
-X3 t_ccp b_ccp t_ccn b_ccn t_cmp b_cmp t_cmn b_cmn t_crp b_crp t_crn b_crn 0
-+ mimarray_u6p175_ccp4_ccn4_cmp1_cmn1_crp1_crn1
+X3 t_ccp b_ccp t_ccn b_ccn 0
++ mimarray_u6p175_ccp18_ccn18
+X4 t_cmp b_cmp t_cmn b_cmn t_crp b_crp t_crn b_crn 0
++ mimarray_u6p175_cmp2_cmn2_crp1_crn1
 
 vt_cs1p t_cs1p 0 dc 0 ac 0
 vb_cs1p b_cs1p 0 dc 0 ac 0

@@ -214,8 +214,13 @@ proc mirror::draw {name params} {
     }
 
     # Levels above the centre line
+    # In one row the dummy gate contacts sit just above the ring. The p
+    # implant of a substrate ring reaches further in than the n implant of
+    # a well ring, so licon.9 needs 0.1 um more below an n row.
     set y_mrow 0.8
-    if {$halves == 1} {set y_mrow [expr {$pc_gap + $enamel::contact + 0.2}]}
+    if {$halves == 1} {
+        set y_mrow [expr {$pc_gap + $enamel::contact + ($type eq "n" ? 0.3 : 0.2)}]
+    }
     set y_vg [expr {$y_mrow + $wf + $pc_gap + $half_c}]
     set y_x {}
     set y [expr {$y_vg + $half_c + 0.5}]
