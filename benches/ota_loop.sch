@@ -402,9 +402,7 @@ foreach common 0 1
     * sets the control pin
     let ref = 0
     if $common = 1
-      while f[ref] lt 1e4
-        let ref = ref + 1
-      end
+      let ref = floor(log10(1e4 / $&fstart) * $&perdecade + 0.5)
     end
     let negative = real(t[ref]) gt 0
 

@@ -9,7 +9,7 @@ enamel::variant tgate  {wn 2   wp 2   l 0.35 f 1}
 
 # OTA input pair, comparator input pair (also the OTA's second-stage footer),
 # and the OTA's second-stage header
-enamel::variant ccpair {type p w 48   l 0.5  f 8  pattern abba}
+enamel::variant ccpair {type p w 48   l 0.7  f 8  pattern abba}
 enamel::variant ccpair {type n w 32   l 1    f 8  pattern abba}
 enamel::variant ccpair {type p w 48   l 0.35 f 8  pattern abba}
 
@@ -24,7 +24,7 @@ enamel::variant ccpair {type p w 256  l 2    f 32 pattern abba}
 # OTA bias: plain copies of IBIAS, the VCMI follower and the VCMI replica
 enamel::variant ccpair {type p w 16   l 2    f 4  pattern abab}
 enamel::variant ccpair {type p w 8    l 0.5  f 4  pattern abab}
-enamel::variant ccpair {type p w 4    l 1.5  f 4  pattern abab}
+enamel::variant ccpair {type p w 4    l 2    f 4  pattern abab}
 
 # Clock generator, SR latch and DAC logic
 enamel::variant logic  {gate inv   wn 1 wp 2 l 0.35 f 1}

@@ -208,20 +208,23 @@ test mimarray-9 {pitch for 4 and 8 groups and for one group} -body {
 } -result {{12.415 10.955} {14.975 13.595} {5.320 3.800}}
 
 # 5 + 5 + 12 + 12 + one pair for the two Cf1 halves of 25; 5 + 5 + 2 x 2.5
-# rounded down + 4 x 1; 2 + 2 + one pair each for cm and cr
+# rounded down + 4 x 1; 9 + 9 for cc; 1 + 1 for cm and one pair for cr
 test mimarray-10 {pairs needed, odd groups sharing pairs} -body {
     concat [lmap groups [dict values $table] {mimarray::pairs_needed $groups}] \
         [mimarray::pairs_needed {a 1}] [mimarray::pairs_needed {a 1 b 1 c 1}] \
         [mimarray::pairs_needed {a 3 b 5}]
-} -result {35 19 6 1 2 4}
+} -result {35 19 18 3 1 2 4}
 
 # ============================================================================
 # Grid
 # ============================================================================
 
-test mimarray-11 {the table arrays take 10 x 7, 8 x 5 and 4 x 3 units} -body {
+# The 36 units of the Miller array fill 6 x 6 in 64 places, the fewest.
+# The six of the CMFB array fit 2 x 3 or 3 x 2 in 20 places, 62.075 by
+# 43.820 um or 49.660 by 54.775 um, so 3 x 2 is the squarer.
+test mimarray-11 {the table arrays take 10 x 7, 8 x 5, 6 x 6 and 3 x 2 units} -body {
     lmap groups [dict values $table] {mimarray::grid $groups 6.175}
-} -result {{10 7} {8 5} {4 3}}
+} -result {{10 7} {8 5} {6 6} {3 2}}
 
 test mimarray-12 {the grid is the least and squarest of every shape} -body {
     set lists [concat [dict values $table] {
@@ -237,7 +240,7 @@ test mimarray-12 {the grid is the least and squarest of every shape} -body {
         }
     }
     list [llength $lists] $wrong
-} -result {13 {}}
+} -result {14 {}}
 
 # Two groups, px 11.135 and py 9.635. 2 x 3 and 3 x 2 both take 20 places;
 # 2 rows are 55.675 wide and 38.540 high (17.135 apart), 3 rows 44.540 and
@@ -269,7 +272,7 @@ test mimarray-15 {every group gets exactly its count, the rest are dummies} -bod
         list [lsort -unique $counts] \
             [expr {[llength [places_of $map ""]] == $rows * $cols - $units}]
     }
-} -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
 
 test mimarray-16 {every group of even count is centred exactly} -body {
     set centres {}
@@ -282,11 +285,14 @@ test mimarray-16 {every group of even count is centred exactly} -body {
     lsort -unique $centres
 } -result {{0.0 0.0}}
 
-# cmp and cmn take the innermost pair, crp and crn the next
+# In the CMFB array crp and crn take the innermost pair, left and right of
+# the centre. With two couples of odd groups, c and d take the innermost
+# pair and e and f the next.
 test mimarray-17 {two odd groups share a pair and their centroids are opposite} -body {
-    lassign [dict values $table] first_integrator second_integrator ota
+    lassign [dict values $table] first_integrator second_integrator miller cmfb
+    set six {a 4 b 4 c 1 d 1 e 1 f 1}
     set shared {}
-    foreach {groups one two} [list $ota cmp cmn $ota crp crn $first_integrator cf1p cf1n] {
+    foreach {groups one two} [list $cmfb crp crn $six c d $six e f $first_integrator cf1p cf1n] {
         lassign [layout $groups] rows cols map
         set here [centroid $map $rows $cols $one]
         set there [centroid $map $rows $cols $two]
@@ -298,7 +304,7 @@ test mimarray-17 {two odd groups share a pair and their centroids are opposite} 
             [expr {[lindex $here 0] == -[lindex $there 0] && [lindex $here 1] == -[lindex $there 1]}]
     }
     set shared
-} -result {1 {0.0 -0.5} {0.0 0.5} 1 1 {-1.0 -0.5} {1.0 0.5} 1 1 {0.0 -0.02} {0.0 0.02} 1}
+} -result {1 {-0.5 0.0} {0.5 0.0} 1 1 {0.0 -0.5} {0.0 0.5} 1 1 {-1.0 -0.5} {1.0 0.5} 1 1 {0.0 -0.02} {0.0 0.02} 1}
 
 # b and c share the innermost pair, d the next with a dummy
 test mimarray-18 {a last odd group stands opposite a dummy} -body {
@@ -382,9 +388,9 @@ test mimarray-25 {ports in group order with VSS last and one MIM a group} -body 
 set built [makeDirectory mimarray_build]
 lassign [run_build [file join $standins variants.tcl] $built] built_code built_output
 
-test mimarray-26 {a two-group array and the OTA array build with Magic DRC 0} -body {
+test mimarray-26 {a two-group array and the CMFB array build with Magic DRC 0} -body {
     list $built_code [lsearch -all -inline [split $built_output \n] "build: *"]
-} -result {0 {{build: mimarray_u6p175_a2_b2: map A a, B b, D dummy} {build: mimarray_u6p175_a2_b2: map D D D D} {build: mimarray_u6p175_a2_b2: map D B A D} {build: mimarray_u6p175_a2_b2: map D A B D} {build: mimarray_u6p175_a2_b2: map D D D D} {build: mimarray_u6p175_a2_b2: Magic DRC 0} {build: mimarray_u6p175_ccp4_ccn4_cmp1_cmn1_crp1_crn1: map A ccp, B ccn, C cmp, E cmn, F crp, G crn, D dummy} {build: mimarray_u6p175_ccp4_ccn4_cmp1_cmn1_crp1_crn1: map D D D D D} {build: mimarray_u6p175_ccp4_ccn4_cmp1_cmn1_crp1_crn1: map D B B A D} {build: mimarray_u6p175_ccp4_ccn4_cmp1_cmn1_crp1_crn1: map D A E G D} {build: mimarray_u6p175_ccp4_ccn4_cmp1_cmn1_crp1_crn1: map D F C A D} {build: mimarray_u6p175_ccp4_ccn4_cmp1_cmn1_crp1_crn1: map D A B B D} {build: mimarray_u6p175_ccp4_ccn4_cmp1_cmn1_crp1_crn1: map D D D D D} {build: mimarray_u6p175_ccp4_ccn4_cmp1_cmn1_crp1_crn1: Magic DRC 0}}}
+} -result {0 {{build: mimarray_u6p175_a2_b2: map A a, B b, D dummy} {build: mimarray_u6p175_a2_b2: map D D D D} {build: mimarray_u6p175_a2_b2: map D B A D} {build: mimarray_u6p175_a2_b2: map D A B D} {build: mimarray_u6p175_a2_b2: map D D D D} {build: mimarray_u6p175_a2_b2: Magic DRC 0} {build: mimarray_u6p175_cmp2_cmn2_crp1_crn1: map A cmp, B cmn, C crp, E crn, D dummy} {build: mimarray_u6p175_cmp2_cmn2_crp1_crn1: map D D D D} {build: mimarray_u6p175_cmp2_cmn2_crp1_crn1: map D B A D} {build: mimarray_u6p175_cmp2_cmn2_crp1_crn1: map D C E D} {build: mimarray_u6p175_cmp2_cmn2_crp1_crn1: map D A B D} {build: mimarray_u6p175_cmp2_cmn2_crp1_crn1: map D D D D} {build: mimarray_u6p175_cmp2_cmn2_crp1_crn1: Magic DRC 0}}}
 
 removeDirectory mimarray_build
 
@@ -426,30 +432,30 @@ test mimarray-27 {the bench holds every table array on its own ports} -body {
     }
     regexp -line {^foreach group (.*)$} $text -> driven
     list [dict size $instances] $wrong [expr {$driven eq $all}]
-} -result {3 {} 1}
+} -result {4 {} 1}
 
 # Stand-in values in fF, group, top and bottom, the top and bottom with the
 # couplings CS1P_T-CS1N_T 0.5, CS1P_B-CF1N_T 0.25, CU2P_T-CU2N_B 0.3,
-# CX2P_B-CD2N_B 0.2 and CCP_T-CCN_T 0.4 added
+# CX2P_B-CD2N_B 0.2, CCP_T-CCN_T 0.4 and CMN_T-CRP_B 0.15 added
 set hand {
-    cs1p {800.8 1.7  21.25}
-    cs1n {799.2 1.8  22}
-    cf1p {2000  2.5  51}
-    cf1n {2004  2.85 52}
-    cf2p {801.6 1.4  23}
-    cf2n {800   1.5  24}
-    cu2p {400   1.1  11}
-    cu2n {401   0.9  12.3}
-    cx2p {160.8 0.4  5.2}
-    cx2n {159.6 0.45 5.5}
-    cd2p {160   0.5  6}
-    cd2n {160.4 0.55 6.7}
-    ccp  {320.5 1.1  9}
-    ccn  {319.5 1.15 9.5}
-    cmp  {80.2  0.3  3}
-    cmn  {79.9  0.35 3.2}
-    crp  {80    0.32 3.4}
-    crn  {80.1  0.33 3.6}
+    cs1p  {800.8  1.7  21.25}
+    cs1n  {799.2  1.8  22}
+    cf1p  {2000   2.5  51}
+    cf1n  {2004   2.85 52}
+    cf2p  {801.6  1.4  23}
+    cf2n  {800    1.5  24}
+    cu2p  {400    1.1  11}
+    cu2n  {401    0.9  12.3}
+    cx2p  {160.8  0.4  5.2}
+    cx2n  {159.6  0.45 5.5}
+    cd2p  {160    0.5  6}
+    cd2n  {160.4  0.55 6.7}
+    ccp   {1441.8 3.5  40}
+    ccn   {1439.4 3.7  41.5}
+    cmp   {160.4  0.6  6}
+    cmn   {159.8  0.8  6.3}
+    crp   {80     0.32 3.55}
+    crn   {80.1   0.33 3.6}
 }
 
 proc hand_value {group} {
@@ -529,20 +535,27 @@ test mimarray-29 {the stand-in ratio errors have both signs and the plates diffe
         [format %.2f [dict get $wanted unit_ff]]
 } -result {0.1000 -0.2994 1 80.08}
 
-test mimarray-30 {a missing array stops the bench before any figure} -body {
-    lassign [bench_run $bench_folder [lrange $good_standins 0 1]] code output
-    list $code [dict size [figures $output]] \
-        [regexp {unknown subckt: x3 .* mimarray_u6p175_ccp4_ccn4_cmp1_cmn1_crp1_crn1} $output]
-} -result {1 0 1}
+# The bench names the arrays X1 to X4 in the order of the table
+test mimarray-30 {each missing array stops the bench before any figure} -body {
+    set index 0
+    lmap name [dict keys $table] {
+        set files [lreplace $good_standins $index $index]
+        incr index
+        lassign [bench_run $bench_folder $files] code output
+        list $code [dict size [figures $output]] \
+            [regexp "unknown subckt: x$index .* $name" $output]
+    }
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1}}
 
 test mimarray-31 {an array one port short stops the bench before any figure} -body {
-    lassign [bench_run $bench_folder [concat [lrange $good_standins 0 1] [standin short_ports]]] code output
-    list $code [dict size [figures $output]]
-} -result {1 0}
+    lassign [bench_run $bench_folder [concat [lrange $good_standins 0 2] [standin short_ports]]] code output
+    list $code [dict size [figures $output]] \
+        [regexp {Too many parameters for subcircuit type "mimarray_u6p175_cmp2_cmn2_crp1_crn1"} $output]
+} -result {1 0 1}
 
 # Ratios against an open Cf2p divide by zero and are left unprinted
 test mimarray-32 {an open group reads 0 fF and leaves its ratios unprinted} -body {
-    set files [list [lindex $good_standins 0] [standin open_cf2p] [lindex $good_standins 2]]
+    set files [lreplace $good_standins 1 1 [standin open_cf2p]]
     lassign [bench_run $bench_folder $files] code output
     set got [figures $output]
     list [dict get $got c_cf2p] [dict get $got cf2_pn_pct] \

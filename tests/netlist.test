@@ -10,9 +10,12 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # Helpers
 # ============================================================================
 
-# A copy of cells/ in a scratch tree, so that build/ lands there
+# A copy of cells/, blocks/ and the bench schematics in a scratch tree, so
+# that build/ lands there
 set tree [makeDirectory netlist_tree]
-file copy [file join $root cells] $tree
+file copy [file join $root cells] [file join $root blocks] $tree
+file mkdir [file join $tree benches]
+file copy [file join $root benches ota_loop.sch] [file join $tree benches]
 
 # Exit code and output of netlist.sh in the scratch tree
 proc netlist {args} {
@@ -56,7 +59,7 @@ test netlist-2 {the simulation form keeps the junction areas} -body {
 
 test netlist-3 {no name, or an unknown option, prints the usage} -body {
     list [netlist] [netlist --lvs $inverter]
-} -result {{2 {usage: cells/netlist.sh ?--sim? NAME}} {2 {usage: cells/netlist.sh ?--sim? NAME}}}
+} -result {{2 {usage: cells/netlist.sh ?--sim | --block | --bench? NAME}} {2 {usage: cells/netlist.sh ?--sim | --block | --bench? NAME}}}
 
 test netlist-4 {a name with other characters is refused} -body {
     netlist --sim logic-inv
@@ -65,6 +68,50 @@ test netlist-4 {a name with other characters is refused} -body {
 test netlist-5 {a variant without a schematic is refused} -body {
     netlist --sim logic_nokit_f1
 } -result {1 {netlist.sh: no schematic cells/logic/logic_nokit_f1.sch (run tclsh cells/views.tcl)}}
+
+# ============================================================================
+# Blocks and benches
+# ============================================================================
+
+proc file_lines {path} {
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    split [string trimright $text \n] \n
+}
+
+test netlist-6 {a block keeps its own subcircuit alone, ports in symbol order} -body {
+    lassign [netlist --block ota] code output
+    set lines [file_lines [file join $tree build netlist ota.spice]]
+    list $code $output [lsearch -all -inline -regexp $lines {^\.(subckt|ends)}] \
+        [llength [lsearch -all -regexp $lines {^x}]]
+} -result {0 build/netlist/ota.spice {{.subckt ota INP INN OUTP OUTN CMC VCMI IBIAS RST VDD VSS} .ends} 14}
+
+test netlist-7 {a bench becomes a deck with a title, no subcircuits and .end} -body {
+    lassign [netlist --bench ota_loop] code output
+    set lines [file_lines [file join $tree build bench ota_loop.sp]]
+    list $code $output [lindex $lines 0] [lindex $lines end] \
+        [llength [lsearch -all -regexp $lines {^\.subckt}]] \
+        [llength [lsearch -all -regexp $lines {^\.control}]] \
+        [llength [lsearch -all -regexp $lines {^XOTA[123] }]]
+} -result {0 build/bench/ota_loop.sp {* ota_loop : netlisted by xschem from benches/ota_loop.sch} .end 0 1 3}
+
+test netlist-8 {a block or bench without a schematic is refused} -body {
+    list [netlist --block nokit] [netlist --bench nokit]
+} -result {{1 {netlist.sh: no schematic blocks/nokit/nokit.sch}} {1 {netlist.sh: no schematic benches/nokit.sch}}}
+
+# A bench whose code block was lost would run no analysis and print nothing
+test netlist-9 {a bench without a .control section is refused} -setup {
+    set fd [open [file join $tree benches ota_loop.sch]]
+    set text [read $fd]
+    close $fd
+    regsub {C \{devices/code_shown.sym\} [^\n]* \{name=control .*} $text {} text
+    set fd [open [file join $tree benches nocontrol.sch] w]
+    puts -nonewline $fd $text
+    close $fd
+} -body {
+    lindex [split [lindex [netlist --bench nocontrol] 1] \n] 0
+} -result {netlist.sh: nocontrol: the deck has no .control section}
 
 removeDirectory netlist_tree
 cleanupTests

@@ -6,9 +6,12 @@ package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set bench [file join $root benches ota_loop.sp]
 set standins [file join $cases ota]
 set hand_script [file join $standins hand_loop.py]
+set arrays {
+    mimarray_u6p175_cs1p10_cs1n10_cf1p25_cf1n25
+    mimarray_u6p175_cf2p10_cf2n10_cu2p5_cu2n5_cx2p2_cx2n2_cd2p2_cd2n2
+}
 
 # ============================================================================
 # Helpers
@@ -17,6 +20,31 @@ set hand_script [file join $standins hand_loop.py]
 proc standin {name} {
     global standins
     file join $standins $name.spice
+}
+
+# Include lines for the OTA, CMFB and array stand-ins, with the named
+# files in place of the OTA or the CMFB
+proc cell_lines {{ota ota} {cmfb cmfb}} {
+    global arrays
+    lmap name [list $ota $cmfb {*}$arrays] {string cat ".include " [standin $name]}
+}
+
+# Netlists the bench in a copy of the tree, so that build/ lands there;
+# returns {exit-code output}
+proc netlist_bench {tree} {
+    global root
+    file mkdir [file join $tree benches]
+    file copy [file join $root cells] [file join $root blocks] $tree
+    file copy [file join $root benches ota_loop.sch] [file join $tree benches]
+    set code [catch {
+        exec sh [file join $tree cells netlist.sh] --bench ota_loop 2>@1
+    } output options]
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 0]
+        set code [expr {$status eq "CHILDSTATUS"
+            ? [lindex [dict get $options -errorcode] 2] : 255}]
+    }
+    list $code $output
 }
 
 # Writes DECK's lines after its title behind a title, VDD and the given
@@ -66,9 +94,11 @@ proc bench_figures {folder lines} {
     figures $output
 }
 
+# numpy is kept to one thread, as ngspice is
 proc hand {args} {
     global hand_script
-    figures [exec python3 $hand_script {*}$args]
+    figures [exec env OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 \
+        python3 $hand_script {*}$args]
 }
 
 # Names of the wanted figures that miss by more than their tolerance
@@ -88,9 +118,18 @@ proc misses {got wanted tolerances} {
     return $wrong
 }
 
+# One tolerance for a figure in each network, @ marking the prefix
+proc networks {figure tolerance {prefixes {"" ph1_ int2_}}} {
+    set tolerances {}
+    foreach prefix $prefixes {
+        dict set tolerances [string map [list @ $prefix] $figure] $tolerance
+    }
+    return $tolerances
+}
+
 # Loop shapes: gm r0 c0 rt lt ct rp cp, no tank where rt is 1 mOhm
 proc shape_lines {values} {
-    set lines [list ".include [standin loop_shapes]"]
+    set lines [cell_lines loop_shapes]
     foreach name {gm r0 c0 rt lt ct rp cp} value $values {
         lappend lines ".param shape_$name = $value"
     }
@@ -98,7 +137,29 @@ proc shape_lines {values} {
 }
 
 set folder [makeDirectory ota_loop]
-set macromodel [list ".include [standin ota]"]
+set tree [makeDirectory ota_loop_tree]
+set bench [file join $tree build bench ota_loop.sp]
+
+# ============================================================================
+# Deck from the schematic
+# ============================================================================
+
+set netlisted [netlist_bench $tree]
+
+# Every X line of the deck, continuations joined, by the cell it places
+test ota_loop-1 {the bench netlists to a deck that places the cells and holds none} -body {
+    set channel [open $bench]
+    set text [regsub -all {\n\+} [read $channel] { }]
+    close $channel
+    set placed {}
+    foreach line [split $text \n] {
+        if {[string match X* $line]} {dict incr placed [lindex $line end]}
+    }
+    list [lindex $netlisted 0] [regexp -line -nocase {^\.subckt} $text] \
+        [lsort -stride 2 [dict get $placed]]
+} -result [list 0 0 [list cmfb 3 \
+    mimarray_u6p175_cf2p10_cf2n10_cu2p5_cu2n5_cx2p2_cx2n2_cd2p2_cd2n2 2 \
+    mimarray_u6p175_cs1p10_cs1n10_cf1p25_cf1n25 2 ota 3]]
 
 # ============================================================================
 # Macromodel against its exact transfer function
@@ -107,37 +168,65 @@ set macromodel [list ".include [standin ota]"]
 set got {}
 set wanted [hand standin]
 
-test ota_loop-1 {feedback factor and DC gain gm1 R1 gm2 R2 to 0.1 dB} -body {
-    set got [bench_figures $folder $macromodel]
+test ota_loop-2 {feedback factor and DC gain of the first network to 0.1 dB} -body {
+    set got [bench_figures $folder [cell_lines]]
     misses $got $wanted {feedback_factor {relative 1e-4} dc_gain_db {absolute 0.1}}
 } -result {}
 
-test ota_loop-2 {unity-gain frequency within 2 % and phase margin within 0.5 deg} -body {
+test ota_loop-3 {unity-gain frequency within 2 % and phase margin within 0.5 deg} -body {
     misses $got $wanted {ugf_mhz {relative 0.02} pm_deg {absolute 0.5}}
 } -result {}
 
-test ota_loop-3 {hand values are near the real OTA's targets} -body {
+test ota_loop-4 {hand values are near the real OTA's targets} -body {
     list [format %.2f [dict get $wanted dc_gain_db]] [format %.2f [dict get $wanted ugf_mhz]] \
         [format %.1f [dict get $wanted pm_deg]] [format %.4f [dict get $wanted feedback_factor]]
-} -result {59.91 20.66 60.9 0.6897}
+} -result {59.76 20.17 58.8 0.6864}
 
-# R2 has square and cube terms, so the low edge loses 2.9 dB and the high
-# edge 5.9 dB, and a swap of the two edges shows
-test ota_loop-4 {DC gain at the swing edges, low and high unequal} -body {
-    list [misses $got $wanted {dc_gain_low_db {absolute 0.1} dc_gain_high_db {absolute 0.1}}] \
-        [expr {[dict get $got dc_gain_low_db] - [dict get $got dc_gain_high_db] > 2.5}]
+# R2 has square and cube terms, so the sides held 0.6 V apart lose 3.5 dB
+# and those held 0.7 V apart 4.5 dB, and a swap of the two shows
+test ota_loop-5 {gain with the outputs held 0.6 and 0.7 V apart, unequal} -body {
+    list [misses $got $wanted {swing_gain_db {absolute 0.1} edge_gain_db {absolute 0.1}}] \
+        [expr {[dict get $got swing_gain_db] - [dict get $got edge_gain_db] > 0.5}]
 } -result {{} 1}
 
-test ota_loop-5 {every figure of the bench is printed, and no other} -body {
+# The stand-in's CMC is neutral 20 mV above IBIAS, and the bench holds CMC
+# at IBIAS plus the output common mode less VCM, so the outputs settle
+# 18.9 mV above VCM
+test ota_loop-6 {supply current, VCMI and output common mode of the first network} -body {
+    misses $got $wanted {idd_ua {relative 1e-4} vcmi_v {absolute 1e-4} out_cm_v {absolute 1e-4}}
+} -result {}
+
+test ota_loop-7 {feedback factor and DC gain of the phase 1 and second-integrator networks} -body {
+    misses $got $wanted [dict merge \
+        [networks @feedback_factor {relative 1e-4} {ph1_ int2_}] \
+        [networks @dc_gain_db {absolute 0.1} {ph1_ int2_}]]
+} -result {}
+
+test ota_loop-8 {unity-gain frequency and phase margin of the phase 1 and second-integrator networks} -body {
+    misses $got $wanted [dict merge \
+        [networks @ugf_mhz {relative 0.02} {ph1_ int2_}] \
+        [networks @pm_deg {absolute 0.5} {ph1_ int2_}]]
+} -result {}
+
+test ota_loop-9 {every figure of the bench is printed, and no other} -body {
     lsort [dict keys $got]
-} -result {cm_sign dc_gain_db dc_gain_high_db dc_gain_low_db feedback_factor pm_deg ugf_mhz}
+} -result [lsort {
+    idd_ua vcmi_v out_cm_v
+    feedback_factor dc_gain_db ugf_mhz pm_deg
+    ph1_feedback_factor ph1_dc_gain_db ph1_ugf_mhz ph1_pm_deg
+    int2_feedback_factor int2_dc_gain_db int2_ugf_mhz int2_pm_deg
+    cm_sign cm_gain_db cm_ugf_mhz cm_pm_deg
+    cm_ph1_sign cm_ph1_gain_db cm_ph1_ugf_mhz cm_ph1_pm_deg
+    cm_int2_sign cm_int2_gain_db cm_int2_ugf_mhz cm_int2_pm_deg
+    swing_gain_db edge_gain_db
+}]
 
 # ============================================================================
 # Second simulation, loop broken by L and C
 # ============================================================================
 
-test ota_loop-6 {an L/C break agrees with the probe within 2 deg and 1 dB} -body {
-    lassign [deck_run $folder [file join $standins lc_break.sp] lc_break $macromodel] code output
+test ota_loop-10 {an L/C break agrees with the probe within 2 deg and 1 dB} -body {
+    lassign [deck_run $folder [file join $standins lc_break.sp] lc_break [cell_lines]] code output
     set broken [figures $output]
     list $code [expr {abs([dict get $broken lc_pm_deg] - [dict get $got pm_deg]) <= 2}] \
         [expr {abs([dict get $broken lc_dc_gain_db] - [dict get $got dc_gain_db]) <= 1}]
@@ -147,52 +236,68 @@ test ota_loop-6 {an L/C break agrees with the probe within 2 deg and 1 dB} -body
 # Common-mode loop
 # ============================================================================
 
-test ota_loop-7 {a negative common-mode loop prints +1, a positive one -1} -body {
-    set positive [bench_figures $folder [list ".include [standin cm_positive]"]]
-    list [dict get $got cm_sign] [dict get $positive cm_sign] \
-        [misses $positive $wanted {dc_gain_db {absolute 0.1} pm_deg {absolute 0.5}}]
-} -result {1 -1 {}}
+# The CMFB now sits outside the OTA and the probe at CMC, so the whole
+# common-mode loop runs through the break
+test ota_loop-11 {common-mode sign, unity-gain frequency and margin of each network} -body {
+    list [dict get $got cm_sign] [dict get $got cm_ph1_sign] [dict get $got cm_int2_sign] \
+        [misses $got $wanted [dict merge \
+            [networks cm_@ugf_mhz {relative 0.02}] [networks cm_@pm_deg {absolute 0.5}]]]
+} -result {1 1 1 {}}
 
-# The CMFB senses OUTP and OUTN inside the cell, on the OTA side of the
-# probes, so the common-mode probe run finds no loop through the break.
-# Only the sign is read, from the common-mode output impedance.
-test ota_loop-8 {known miss, the common-mode gain and margin of a CMFB inside the cell are not measured} -body {
-    list [dict exists $got cm_gain_db] [dict exists $got cm_pm_deg]
-} -result {0 0}
+# The 10 kHz point is found by its index in the sweep. Stepping up while
+# f < 1e4 read the next point, 11.22 kHz, because ngspice stores the 61st
+# point of a 20-a-decade sweep from 10 Hz a hair below 1e4, and the stand-in
+# CMFB's pole at 10 kHz made that 0.53 dB less. The second element shows
+# that the gains do not match the hand values at 11.22 kHz.
+test ota_loop-12 {the common-mode gain is read at 10 kHz, not at the next point} -body {
+    set tolerances [networks cm_@gain_db {absolute 0.1}]
+    set later [hand common [expr {10 ** (1 + 61 / 20.0)}]]
+    list [misses $got $wanted $tolerances] [expr {[misses $got $later $tolerances] eq {}}]
+} -result {{} 0}
+
+test ota_loop-13 {a negative common-mode loop prints +1, a positive one -1 and no margin} -body {
+    set positive [bench_figures $folder [cell_lines ota cm_positive]]
+    list [dict get $positive cm_sign] [dict get $positive cm_ph1_sign] \
+        [dict get $positive cm_int2_sign] \
+        [dict exists $positive cm_pm_deg] [dict exists $positive cm_ph1_pm_deg] \
+        [dict exists $positive cm_int2_pm_deg] \
+        [misses $positive $wanted {cm_ugf_mhz {relative 0.02} dc_gain_db {absolute 0.1}
+            pm_deg {absolute 0.5}}]
+} -result {-1 -1 -1 0 0 0 {}}
 
 # ============================================================================
 # Decisions of the deck
 # ============================================================================
 
-# Single pole: 0.126 pF crosses at 902 MHz, 0.103 pF would cross past the
-# 1 GHz end of the sweep
-test ota_loop-9 {a crossing inside the sweep is read, one past its end is not} -body {
-    set inside [list 1e-3 1e6 0.126e-12 1e-3 159e-9 15.9e-12 1 0]
-    set outside [list 1e-3 1e6 0.103e-12 1e-3 159e-9 15.9e-12 1 0]
+# Single pole: 0.110 pF crosses at 993 MHz, inside the last step of the
+# sweep, and 0.105 pF at 1040 MHz, past its 1 GHz end
+test ota_loop-14 {a crossing inside the sweep is read, one past its end is not} -body {
+    set inside [list 1e-3 1e6 0.110e-12 1e-3 159e-9 15.9e-12 1 0]
+    set outside [list 1e-3 1e6 0.105e-12 1e-3 159e-9 15.9e-12 1 0]
     set read [bench_figures $folder [shape_lines $inside]]
     set unread [bench_figures $folder [shape_lines $outside]]
     list [misses $read [hand shape {*}$inside] {ugf_mhz {relative 0.02} pm_deg {absolute 0.5}}] \
         [dict exists $unread ugf_mhz] [dict exists $unread pm_deg] [dict exists $unread dc_gain_db]
 } -result {{} 0 0 1}
 
-# A tank lifts the loop above 0 dB again near 100 MHz. Without the extra
-# pole the first crossing has the smaller margin (90 against 108 deg), with
-# it the larger (82 against 48 deg).
-test ota_loop-10 {of two crossings the first is read, its margin the smaller} -body {
+# A tank lifts the loop above 0 dB again near 150 MHz. Without the extra
+# pole the first crossing has the smaller margin (90 against 109 deg), with
+# it the larger (83 against 49 deg).
+test ota_loop-15 {of two crossings the first is read, its margin the smaller} -body {
     set values [list 1e-3 1e6 11.4e-12 4000 2.122e-6 1.1937e-12 1 0]
     set read [bench_figures $folder [shape_lines $values]]
     list [misses $read [hand shape {*}$values] {ugf_mhz {relative 0.02} pm_deg {absolute 0.5}}] \
         [format %.0f [dict get $read pm_deg]]
 } -result {{} 90}
 
-test ota_loop-11 {of two crossings the first is read, its margin the larger} -body {
+test ota_loop-16 {of two crossings the first is read, its margin the larger} -body {
     set values [list 1e-3 1e6 11.4e-12 8000 4.2441e-6 0.59683e-12 1000 2.6526e-12]
     set read [bench_figures $folder [shape_lines $values]]
     list [misses $read [hand shape {*}$values] {ugf_mhz {relative 0.02} pm_deg {absolute 0.5}}] \
         [format %.0f [dict get $read pm_deg]]
-} -result {{} 82}
+} -result {{} 83}
 
-test ota_loop-12 {a differential loop of positive sign prints no phase margin} -body {
+test ota_loop-17 {a differential loop of positive sign prints no phase margin} -body {
     set values [list -1e-3 1e6 0.73e-12 1e-3 159e-9 15.9e-12 1 0]
     set read [bench_figures $folder [shape_lines $values]]
     list [dict exists $read ugf_mhz] [dict exists $read pm_deg] \
@@ -203,15 +308,20 @@ test ota_loop-12 {a differential loop of positive sign prints no phase margin} -
 # Missing or broken cell
 # ============================================================================
 
-test ota_loop-13 {a missing cell stops the bench before any figure} -body {
-    lassign [bench_run $folder {}] code output
-    list $code [dict size [figures $output]] [regexp {unknown subckt} $output]
-} -result {1 0 1}
+test ota_loop-18 {each cell missing in turn stops the bench before any figure} -body {
+    set lines [cell_lines]
+    lmap line $lines {
+        lassign [bench_run $folder [lsearch -all -inline -exact -not $lines $line]] code output
+        set cell [file rootname [file tail [lindex $line 1]]]
+        list $code [dict size [figures $output]] [regexp "unknown subckt:.* $cell\\M" $output]
+    }
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1}}
 
-test ota_loop-14 {a cell one port short stops the bench before any figure} -body {
-    lassign [bench_run $folder [list ".include [standin short_ports]"]] code output
+test ota_loop-19 {a cell one port short stops the bench before any figure} -body {
+    lassign [bench_run $folder [cell_lines short_ports]] code output
     list $code [dict size [figures $output]]
 } -result {1 0}
 
+removeDirectory ota_loop_tree
 removeDirectory ota_loop
 cleanupTests

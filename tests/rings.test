@@ -355,7 +355,7 @@ test rings-50 {every variant of the tree is built with closed, tied rings} -body
     removeDirectory rings_build
 } -result [list 0 0 {} "rings: [llength $variant_names] cells, 0 failed"]
 
-test rings-51 {the guard_ring_open patch opens both switch rings and nothing else} -body {
+test rings-51 {the guard_ring_open patch opens every switch ring and nothing else} -body {
     set copy [makeDirectory rings_patched]
     file copy [file join $root cells] $copy
     exec patch -s -p1 -d $copy < [file join $root tests faults guard_ring_open.patch]
@@ -365,7 +365,7 @@ test rings-51 {the guard_ring_open patch opens both switch rings and nothing els
     list $code $status [failures $output] [lindex [split $output \n] end]
 } -cleanup {
     removeDirectory rings_patched
-} -result [list 0 1 {{rings: tgate_wn112_wp112_l0p35_f14: p ring at 0.125 0.180 gap in li1 at 10.875 11.440, gap in met1 at 10.875 11.440} {rings: tgate_wn2_wp2_l0p35_f1: p ring at 0.125 0.180 gap in li1 at 2.555 5.460, gap in met1 at 2.555 5.460}} "rings: [llength $variant_names] cells, 2 failed"]
+} -result [list 0 1 {{rings: tgate_wn112_wp112_l0p35_f14: p ring at 0.125 0.180 gap in li1 at 10.875 11.440, gap in met1 at 10.875 11.440} {rings: tgate_wn12_wp12_l0p35_f3: p ring at 0.125 0.180 gap in li1 at 3.835 7.300, gap in met1 at 3.835 7.300} {rings: tgate_wn2_wp2_l0p35_f1: p ring at 0.125 0.180 gap in li1 at 2.555 5.460, gap in met1 at 2.555 5.460}} "rings: [llength $variant_names] cells, 3 failed"]
 
 removeDirectory rings_cases
 cleanupTests

@@ -131,7 +131,7 @@ test symmetry-9 {the matched nets come from the family of a variant} -body {
 
 test symmetry-10 {the variants with matched nets} -body {
     symmetry --names
-} -result {0 {ccpair_p_w48_l0p35_f8_abba ccpair_n_w32_l1_f8_abba}}
+} -result {0 {ccpair_p_w48_l0p7_f8_abba ccpair_n_w32_l1_f8_abba ccpair_p_w48_l0p35_f8_abba ccpair_n_w8_l2_f8_abba ccpair_n_w7p6_l2_f8_abba ccpair_n_w72_l2_f16_abba ccpair_p_w256_l2_f32_abba ccpair_p_w16_l2_f4_abab ccpair_p_w8_l0p5_f4_abab ccpair_p_w4_l2_f4_abab}}
 
 test symmetry-11 {a tighter limit is taken} -body {
     lassign [symmetry --limit 0.5 --pairs {DA DB GA GB} [pair limit 70 69.49]] code output

@@ -35,10 +35,10 @@ set temps    = ( 27   85     -40      -40     )
 set supplies = ( 1.2  1.2    1.14     1.2     )
 let conditions = 4
 
-set wn       = ( 24 32 40 48 64 24 32 96 112 128 64  1 2 )
-set wp       = ( 24 32 40 48 64 48 64 96 112 128 128 1 2 )
-set fingers  = ( 8  8  8  8  8  8  8  12 14  16  16  1 1 )
-let sizes    = 13
+set wn       = ( 24 32 40 48 64 24 32 96 112 128 64  12 1 2 )
+set wp       = ( 24 32 40 48 64 48 64 96 112 128 128 12 1 2 )
+set fingers  = ( 8  8  8  8  8  8  8  12 14  16  16  3  1 1 )
+let sizes    = 14
 
 let step     = 1m
 let edge     = 1m
@@ -46,6 +46,8 @@ let low      = 0.6 - edge / 2
 let high     = 0.6 + edge / 2
 let worst    = 0.59 - edge / 2
 let top      = 0.59 + edge / 2
+let cmfb_low = 0.585 - edge / 2
+let cmfb_top = 0.585 + edge / 2
 
 let c = 1
 while c <= conditions
@@ -100,6 +102,25 @@ while c <= conditions
     circbyline vworst w 0 pulse($&worst $&top 10n 0.1n 0.1n 1 2)
     circbyline xs3 w o3 vdd 0 tgate wn=112 wp=112 nf=14
     circbyline cs3 o3 0 0.8p
+
+* The CMFB refresh capacitor between two CMFB switches, one at each plate,
+* with both plates at 0.6 V and then at 0.585 V, where the resistance of that
+* switch at the crossing peaks. The deck has no MIM model, so the capacitor
+* is 93 fF, one unit with high capacitance after extraction. The plates are
+* not named a or b with a number, because those are the nodes of the sizes.
+    circbyline xs4 s top4 vdd 0 tgate wn=12 wp=12 nf=3
+    circbyline cs4 top4 bottom4 93f
+    circbyline xh4 bottom4 hold4 vdd 0 tgate wn=12 wp=12 nf=3
+    circbyline vh4 hold4 0 dc $&low
+    circbyline vcmfb cmfb 0 pulse($&cmfb_low $&cmfb_top 10n 0.1n 0.1n 1 2)
+    circbyline xs5 cmfb top5 vdd 0 tgate wn=12 wp=12 nf=3
+    circbyline cs5 top5 bottom5 93f
+    circbyline xh5 bottom5 hold5 vdd 0 tgate wn=12 wp=12 nf=3
+    circbyline vh5 hold5 0 dc $&cmfb_low
+
+* The input switch as the output-plate reset switch of Cf1
+    circbyline xs6 s o6 vdd 0 tgate wn=112 wp=112 nf=14
+    circbyline cs6 o6 0 2p
     circbyline .end
   end
 
@@ -139,15 +160,27 @@ while c <= conditions
   let rise1 = (v(o1) - low) / edge
   let rise2 = (v(o2) - low) / edge
   let rise3 = (v(o3) - worst) / edge
+  let rise4 = (v(top4) - v(bottom4)) / edge
+  let rise5 = (v(top5) - v(bottom5)) / edge
+  let rise6 = (v(o6) - low) / edge
   meas tran cross1 when rise1 = 0.632121 rise = 1
   meas tran cross2 when rise2 = 0.632121 rise = 1
   meas tran cross3 when rise3 = 0.632121 rise = 1
+  meas tran cross4 when rise4 = 0.632121 rise = 1
+  meas tran cross5 when rise5 = 0.632121 rise = 1
+  meas tran cross6 when rise6 = 0.632121 rise = 1
   let tau1 = (cross1 - 10.05n) / 1n
   let tau2 = (cross2 - 10.05n) / 1n
   let tau3 = (cross3 - 10.05n) / 1n
+  let tau4 = (cross4 - 10.05n) / 1n
+  let tau5 = (cross5 - 10.05n) / 1n
+  let tau6 = (cross6 - 10.05n) / 1n
   echo "tau_ns.{$name}.n112p112f14_1pf = $&tau1"
   echo "tau_ns.{$name}.n2p2f1_100ff = $&tau2"
   echo "tau_ns.{$name}.n112p112f14_0p8pf_0p59v = $&tau3"
+  echo "tau_ns.{$name}.n12p12f3_series_93ff = $&tau4"
+  echo "tau_ns.{$name}.n12p12f3_series_93ff_0p585v = $&tau5"
+  echo "tau_ns.{$name}.n112p112f14_2pf = $&tau6"
 
 * ============================================================================
 * Terminal capacitance at tt

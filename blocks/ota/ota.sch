@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} -100 330 0 0 {name=l39 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} -100 350 0 0 {name=l40 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 100 370 0 1 {name=l41 sig_type=std_logic lab=REP}
 C {devices/lab_pin.sym} 100 390 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {cells/ccpair/ccpair_p_w4_l1p5_f4_abab.sym} 0 580 0 0 {name=xrep}
+C {cells/ccpair/ccpair_p_w4_l2_f4_abab.sym} 0 580 0 0 {name=xrep}
 C {devices/lab_pin.sym} 100 550 0 1 {name=l43 sig_type=std_logic lab=VCMI}
 C {devices/lab_pin.sym} 100 570 0 1 {name=l44 sig_type=std_logic lab=VCMI}
 C {devices/lab_pin.sym} -100 550 0 0 {name=l45 sig_type=std_logic lab=VCMI}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} -100 570 0 0 {name=l46 sig_type=std_logic lab=VCMI}
 C {devices/lab_pin.sym} 100 590 0 1 {name=l47 sig_type=std_logic lab=REP}
 C {devices/lab_pin.sym} 100 610 0 1 {name=l48 sig_type=std_logic lab=REP}
 T {First stage, n-well on the tail} 450 -420 0 0 0.4 0.4 {}
-C {cells/ccpair/ccpair_p_w48_l0p5_f8_abba.sym} 600 -300 0 0 {name=xpair}
+C {cells/ccpair/ccpair_p_w48_l0p7_f8_abba.sym} 600 -300 0 0 {name=xpair}
 C {devices/lab_pin.sym} 700 -330 0 1 {name=l49 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 700 -310 0 1 {name=l50 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 500 -330 0 0 {name=l51 sig_type=std_logic lab=INN}

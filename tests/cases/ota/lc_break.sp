@@ -1,29 +1,35 @@
 * lc_break : differential loop of ota_loop broken by a large L and C
 
 * ============================================================================
-* Network, as in ota_loop, with a replica load behind each break
+* First network, as in ota_loop, with a replica load behind each break
 * ============================================================================
 
-.param cf   = 2.0p
-.param cs   = 0.8p
-.param cl   = 0
-.param cin  = 0.1p
-.param vcm  = 0.6
-.param vcmi = 0.3
+.param vcm = 0.6
+.param cw  = 50f
+.param cin = 0.1p
 
-XOTA inp inn outp outn vcm ibias ph1 ph1b rst vdd 0 ota
+Vvcm vcm 0 dc {vcm}
+Vrst rst 0 dc 0
+Vlo  lo  0 dc 0
+Vhi  hi  0 dc {vdd}
+Vdd  vdd 0 dc {vdd}
+Ib   ib  0 dc 10u
 
-Vvdd  vdd  0 dc {vdd}
-Vvcm  vcm  0 dc {vcm}
-Ibias ibias 0 dc 10u
-Vrst  rst  0 dc 0
-Vph1  ph1  0 dc 0
-Vph1b ph1b 0 dc {vdd}
+XOTA inp inn outp outn cmc vcmi ib rst vdd 0 ota
+XCM  outp outn cmc ib vcm lo hi hi lo vdd 0 cmfb
+XC   inp 0 inn 0 inp xn inn xp 0 mimarray_u6p175_cs1p10_cs1n10_cf1p25_cf1n25
+Cwp  xp 0 {cw}
+Cwn  xn 0 {cw}
 
-* 1e12 H keeps the DC loop and opens the AC loop above 1e-7 Hz, and 1 F
-* drives the network side from the test sources. KLU is asked for because
-* the default solver gave 56 to 62 degrees on these values, against 60.84
-* with KLU.
+Etp tp vcmi xn xp 0.5
+Etn tn vcmi xp xn 0.5
+Rtp tp inp 1e12
+Rtn tn inn 1e12
+Btc tc 0 V = v(ib) + (v(outp) + v(outn)) / 2 - v(vcm)
+Ltc tc cmc 1e12
+
+* 1e12 H keeps the DC loop and opens the AC one, and 1 F drives the
+* network side from the test sources
 .options klu
 Lbrp outp xp 1e12
 Lbrn outn xn 1e12
@@ -32,26 +38,17 @@ Cbrn xn sdn 1
 Vsdp sdp 0 dc 0 ac 0.5
 Vsdn sdn 0 dc 0 ac 0.5 180
 
-Cfp xp inn {cf}
-Cfn xn inp {cf}
-Csp inp 0 {cs}
-Csn inn 0 {cs}
-Clp outp 0 {cl}
-Cln outn 0 {cl}
-
-* The OTA output sees Cf in series with Cs and the stand-in's own input
-Crfp outp rp {cf}
-Crsp rp 0 {cs + cin}
-Rrp  rp 0 1e12
-Crfn outn rn {cf}
-Crsn rn 0 {cs + cin}
-Rrn  rn 0 1e12
-
-Vvcmi vcmi 0 dc {vcmi}
-Esrvp srvp vcmi xn xp 0.5
-Esrvn srvn vcmi xp xn 0.5
-Rdcp  srvp inp 1e12
-Rdcn  srvn inn 1e12
+* Replica of the network on the OTA side, with the stand-in's input
+* capacitance in place of the OTA
+XR   rp 0 rn 0 rp outn rn outp 0 mimarray_u6p175_cs1p10_cs1n10_cf1p25_cf1n25
+Crwp outp 0 {cw}
+Crwn outn 0 {cw}
+Crp  rp 0 {cin}
+Crn  rn 0 {cin}
+Erp  srp vcmi outn outp 0.5
+Ern  srn vcmi outp outn 0.5
+Rrp  srp rp 1e12
+Rrn  srn rn 1e12
 
 * ============================================================================
 * Loop gain

@@ -1,9 +1,15 @@
 * Stand-in written for ota_loop.test: a loop shape set by .param values
 * Differential gain shape_gm times Z times P, where Z is shape_r0 across
 * shape_c0 in series with a tank (shape_rt, shape_lt, shape_ct) and P is
-* the pole of shape_rp and shape_cp. Each output is a source behind 1 Ohm
-* and holds VCM in the common mode.
-.subckt ota INP INN OUTP OUTN VCM IBIAS PH1 PH1B RST VDD VSS
+* the pole of shape_rp and shape_cp. Inputs are 0.1p, as in ota.spice.
+* Each output is a source behind 1 Ohm, and their common mode is VDD/2
+* less (CMC - IBIAS). The bench holds CMC at IBIAS plus the output common
+* mode less VCM, so the outputs settle at VDD/2.
+.subckt ota INP INN OUTP OUTN CMC VCMI IBIAS RST VDD VSS
+
+* Inputs
+CINP    INP     VSS     0.1p
+CINN    INN     VSS     0.1p
 
 * Gain and impedance
 GA      VSS     A       INP     INN     {shape_gm}
@@ -18,15 +24,17 @@ EB      B       VSS     A       VSS     1
 RP      B       C       {shape_rp}
 CP      C       VSS     {shape_cp}
 
-* Outputs
-EOP     OP      VCM     C       VSS     0.5
-EON     ON      VCM     C       VSS     -0.5
+* Outputs and control pin
+CCMC    CMC     VSS     0.1p
+EMID    MID     VSS     VDD     VSS     0.5
+ECM     CM      MID     CMC     IBIAS   -1
+EOP     OP      CM      C       VSS     0.5
+EON     ON      CM      C       VSS     -0.5
 ROP     OP      OUTP    1
 RON     ON      OUTN    1
 
-* Bias and clock pins
+* Bias and reset
+EVCMI   VCMI    VSS     VDD     VSS     0.25
 RBIAS   VDD     IBIAS   50k
-RPH1    PH1     VSS     1g
-RPH1B   PH1B    VSS     1g
 RRST    RST     VSS     1g
 .ends ota

@@ -1,11 +1,11 @@
 * Stand-in written for ota_loop.test: a two-stage fully differential macromodel
-* Per side: gm1 125 uS into R1 200k and C1 0.2p, gm2 450 uS into R2 88k and
-* CL 0.2p, Miller Cc 0.6p (right-half-plane zero at gm2/Cc), inputs 0.1p.
+* Per side: gm1 125 uS into 200k and C1 0.2p, gm2 450 uS into R2 88k and
+* CL 0.2p, Miller Cc 0.6p, inputs 0.1p. The first-stage load is a 52.5 uS
+* diode less a 47.5 uS cross-coupled pair, so it is 10k in common mode.
 * R2 runs to VDD/2 with added square and cube terms, so the small-signal
-* output conductance rises away from mid-rail. The common-mode amplifier
-* (40 uS into 100k and 2p) compares the output average with VCM and drives
-* 200 uS into each output, a negative loop of about 37 dB at DC.
-.subckt ota INP INN OUTP OUTN VCM IBIAS PH1 PH1B RST VDD VSS
+* output conductance rises away from mid-rail. CMC pulls 200 uS times
+* (CMC - IBIAS - 20 mV) out of each output, and VCMI is VDD/4.
+.subckt ota INP INN OUTP OUTN CMC VCMI IBIAS RST VDD VSS
 
 * Inputs
 CINP    INP     VSS     0.1p
@@ -14,8 +14,10 @@ CINN    INN     VSS     0.1p
 * First stage
 G1P     N1P     VSS     INP     INN     62.5u
 G1N     N1N     VSS     INN     INP     62.5u
-R1P     N1P     VSS     200k
-R1N     N1N     VSS     200k
+GDP     N1P     VSS     N1P     VSS     52.5u
+GDN     N1N     VSS     N1N     VSS     52.5u
+GXP     N1P     VSS     N1N     VSS     47.5u
+GXN     N1N     VSS     N1P     VSS     47.5u
 C1P     N1P     VSS     0.2p
 C1N     N1N     VSS     0.2p
 
@@ -36,17 +38,15 @@ BSWN    OUTN    MID     I = v(OUTN, MID) * v(OUTN, MID)
 CLP     OUTP    VSS     0.2p
 CLN     OUTN    VSS     0.2p
 
-* Common-mode loop
-GCMP    VSS     NCM     OUTP    VCM     20u
-GCMN    VSS     NCM     OUTN    VCM     20u
-RCM     NCM     VSS     100k
-CCM     NCM     VSS     2p
-GCFP    OUTP    VSS     NCM     VSS     200u
-GCFN    OUTN    VSS     NCM     VSS     200u
+* Common-mode control
+VREF    REF     IBIAS   dc 20m
+GCP     OUTP    VSS     CMC     REF     200u
+GCN     OUTN    VSS     CMC     REF     200u
+CCMC    CMC     VSS     0.1p
 
-* Bias and clock pins
+* Bias, supply and reset
+EVCMI   VCMI    VSS     VDD     VSS     0.25
 RBIAS   VDD     IBIAS   50k
-RPH1    PH1     VSS     1g
-RPH1B   PH1B    VSS     1g
+IQ      VDD     VSS     150u
 RRST    RST     VSS     1g
 .ends ota
