@@ -64,12 +64,16 @@ The outline of every cell is the box from the origin to its far corner, a whole 
      - second integrator, Cf2, Cu2, Cx2 and Cd2
      - 14377
      - GROUP_T GROUP_B for each group in the order of the name, then VSS
-   * - mimarray_u6p175_ccp4_ccn4_cmp1_cmn1_crp1_crn1
-     - OTA Miller and CMFB capacitors (first estimate)
-     - 5139.1
-     - GROUP_T GROUP_B for each group in the order of the name, then VSS
+   * - mimarray_u6p175_ccp18_ccn18
+     - OTA Miller capacitors
+     - 6978.6
+     - CCP_T CCP_B CCN_T CCN_B VSS
+   * - mimarray_u6p175_cmp2_cmn2_crp1_crn1
+     - CMFB sense (cm) and refresh (cr) capacitors
+     - 2788.0
+     - CMP_T CMP_B CMN_T CMN_B CRP_T CRP_B CRN_T CRN_B VSS
 
-The widths are totals per device (tgate, logic), per side of the pair (ccpair) or of the reference branch (mirror), and f is the number of fingers. The MIM arrays are named by the side u of the unit MIM and the unit count of each group. The mirror areas and the logic areas come from ``make signoff`` at commit dc57dd8, and the MIM array areas from ``make signoff`` at commit ce60d68.
+The widths are totals per device (tgate, logic), per side of the pair (ccpair) or of the reference branch (mirror), and f is the number of fingers. The MIM arrays are named by the side u of the unit MIM and the unit count of each group. The mirror areas and the logic areas come from ``make signoff`` at commit dc57dd8, and the areas of the two integrator arrays from ``make signoff`` at commit ce60d68. The areas of the Miller and CMFB arrays come from the outline check of ``make layouts`` on the working tree at commit 76f2d4a with uncommitted changes, which gives the same areas for the integrator arrays.
 
 A pair is drawn as two rows of fingers. The lower row is the upper one turned by 180 degrees about the cell centre with A and B exchanged, so side B, with every strap, bus and join, is the exact image of side A. Each row holds an ABBA group of each device, so both devices have their centroid at the centre of the cell in both directions. The source bus runs between the rows, the drain buses run above and below them, and the gate and drain joins of side A run on the left and those of side B on the right. Each row ends in a dummy finger with its gate tied to the rail, four in all. The pattern abba therefore needs f to be a multiple of 8 and abab a multiple of 4.
 
@@ -109,7 +113,9 @@ The conditions of the decks are the following. The logic deck runs ff_hot_low, t
 1.1 Transmission-gate switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The input sampling switch must charge Cs1 with a time constant of at most 10 ns everywhere, so that a phase of about 94 ns settles to better than 80 dB. It was sized on 1 pF, the first estimate of Cs1, which leaves margin now that the sizing report sets Cs1 at 0.8 pF. Mid-rail is the weak point, because at the crossing neither device has much gate drive there. The table gives the largest on-resistance over inputs from 0.3 V to 0.9 V (tgate_ron.sp, a 1 mV DC step across each gate).
+The input sampling switch must charge Cs1 with a time constant of at most 10 ns everywhere, so that a phase of about 94 ns settles to better than 80 dB. It was sized on 1 pF, the first estimate of Cs1, which leaves margin now that the sizing report sets Cs1 at 0.8 pF. The same switch ties the output plate of Cf1 to VCM during reset. The CMFB switch (tgate_wn12_wp12_l0p35_f3) must settle the OTA's refresh capacitors with at least five time constants in a phase of 93 ns at the crossing, which allows 18.6 ns. Mid-rail is the weak point, because at the crossing neither device has much gate drive there.
+
+The figures of both tables come from one run, ``ngspice -b ../../benches/char/tgate_ron.sp`` from build/char on the working tree at commit 76f2d4a with uncommitted changes, which repeats the earlier figures of both tables to the printed digit. The table gives the largest on-resistance over inputs from 0.3 V to 0.9 V (tgate_ron.sp, a 1 mV DC step across each gate).
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +163,13 @@ The input sampling switch must charge Cs1 with a time constant of at most 10 ns 
      - 0.28
      - 0.59
      - 654
+   * - 12 / 12, 3
+     - 2.91
+     - 3.16
+     - 71.5
+     - 3.01
+     - 0.585
+     - 65.9
    * - 2 / 2, 1
      - 17.5
      - 19.6
@@ -167,7 +180,7 @@ The input sampling switch must charge Cs1 with a time constant of at most 10 ns 
 
 At the crossing the resistance rises by a factor of about 29 over tt, so the 40 um to 90 um per device first estimated is not enough. Equal widths of 96 um reach 10.1 kOhm, just over the 10 kOhm that 10 ns on 1 pF allows, and 112 um per device is the chosen size at 8.64 kOhm. A wider pfet does not help either. At the same total width, 96 / 96 is about 4 % lower at the crossing than 64 / 128 (10.1 kOhm against 10.5 kOhm), so the widths are kept equal.
 
-As a second measure, the same deck steps each chosen switch by 1 mV into its load and times the rise to 63 % from the middle of the input edge. The step equals that of the DC measure and is small against the thermal voltage of 20 mV at -40 C, so the switch stays linear. A run with half the step moved no figure by more than 0.3 %. The table gives the time constants at the crossing against the DC resistance times the load.
+As a second measure, the same deck steps each chosen switch by 1 mV into its load and times the rise to 63 % from the middle of the input edge. The step equals that of the DC measure and is small against the thermal voltage of 20 mV at -40 C, so the switch stays linear. The CMFB pair is timed on the voltage across its capacitor, with one switch at each plate and the far switch held at the starting level, and its R x C is the sum of both resistances times the capacitor. The deck has no MIM model, so the refresh capacitor is 93 fF, one unit with high MIM capacitance after extraction. The same deck with its transient step (edge) set to 0.5 mV, run in the same way, moved no time constant by more than 0.3 %. The table gives the time constants at the crossing against the DC resistance times the load.
 
 .. list-table::
    :header-rows: 1
@@ -188,15 +201,34 @@ As a second measure, the same deck steps each chosen switch by 1 mV into its loa
      - 0.59
      - 8.45
      - 6.91
+   * - tgate_wn112_wp112_l0p35_f14
+     - Cf1 = 2.0 pF
+     - 0.6
+     - 17.9
+     - 16.6
+   * - tgate_wn12_wp12_l0p35_f3, two in series
+     - 93 fF
+     - 0.6
+     - 13.2
+     - 12.0
+   * - tgate_wn12_wp12_l0p35_f3, two in series
+     - 93 fF
+     - 0.585
+     - 14.8
+     - 13.3
    * - tgate_wn2_wp2_l0p35_f1
      - 100 fF
      - 0.6
      - 33.6
      - 32.7
 
-The difference is the switch's own capacitance on its output side. At tt the DC resistance times the load plus half the terminal capacitance gives 0.375 ns against 0.379 ns measured for the input switch on 1 pF, and 1.820 ns against 1.824 ns for the small switch. On the 1 pF of the first estimate the input switch settles with 9.67 ns at 0.6 V, only 3 % under the 10 ns target, so its margin rests on Cs1 of 0.8 pF, where the worst input at the crossing settles with 8.45 ns, 15 % under the target.
+The difference is the switch's own capacitance on its output side. At tt the DC resistance times the load plus half the terminal capacitance gives 0.375 ns against 0.379 ns measured for the input switch on 1 pF, 0.667 ns against 0.670 ns for it on 2.0 pF, and 1.820 ns against 1.824 ns for the small switch. In the CMFB pair each plate carries half the terminal capacitance of its own switch, so the time constant is twice the resistance times the capacitor plus a quarter of the terminal capacitance, 0.618 ns against 0.620 ns measured at 0.6 V and tt. On the 1 pF of the first estimate the input switch settles with 9.67 ns at 0.6 V, only 3 % under the 10 ns target, so its margin rests on Cs1 of 0.8 pF, where the worst input at the crossing settles with 8.45 ns, 15 % under the target.
 
-The small switch serves the CMFB capacitors (units near 80 fF) and the reset paths. Its 17.1 kOhm at 0.6 V and tt matters for the reset case of section 2 of the design review: any current that an OTA pushes into it during reset appears as a voltage on Cf2.
+The CMFB moves each refresh capacitor between VCM and CMREF in phase 2 and between the OTA output and CMC in phase 1, through a switch at each plate, and all four nodes sit near mid-rail. At the crossing the CMFB switch peaks at 71.5 kOhm at 0.585 V, and the pair settles there with 14.8 ns. That is 6.3 time constants in 93 ns, and 21 % under the 18.6 ns allowed. The figure covers any level of the four nodes from 0.3 V to 0.9 V, because both plates sit where the resistance peaks and the capacitor has the unit's high capacitance.
+
+While RST is high the OTA's output branches are off, so the output-plate switch alone discharges Cf1 towards VCM. It must do so with a time constant of at most 20 ns at the crossing (section 3 of the design review, finding T5, and architecture section 3.2). The input switch gives 17.9 ns on 2.0 pF at 0.6 V, which is 10 % under the limit. An initial error of 0.6 V falls to 1 mV in ln(600) = 6.40 time constants, so RST must stay high for at least 115 ns at the crossing, less than one clock period at 5.12 MHz. This width is conservative, because the resistance is lower away from mid-rail, where the discharge starts. Note that the kit's ss models carry typical MIM capacitance. With high capacitance Cf1 grows to about 2.33 pF (25 units of 93 fF), and a hand estimate from the figures above adds 8.28 kOhm x 0.33 pF = 2.7 ns, which would put the time constant at about 20.6 ns, 3 % over the limit. With its own capacitance scaled by width, the next size, 128 / 128 um in 16 fingers (7.24 kOhm at 0.6 V), would give about 18.2 ns there.
+
+The small switch is too slow for the CMFB at the crossing, where it gives 33.6 ns on 100 fF alone. Its 17.1 kOhm at 0.6 V and tt matters for the reset case of section 2 of the design review: any current that an OTA pushes into it during reset appears as a voltage on Cf2.
 
 1.2 OTA input pair
 ~~~~~~~~~~~~~~~~~~
@@ -690,13 +722,13 @@ Every deck sets the ngspice option wnflag, so that each device is binned by its 
 1.7 MIM capacitor arrays
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every capacitor of the integrators, and of the OTA's compensation and CMFB, is built from one unit, a cap_mim_m3_1 of 6.175 um by 6.175 um. The kit's models give it 80.01 fF at tt (2.0 fF/um2 on the side grown by 0.15 um), 91.9 fF with the high capacitance of ss_hot and 69.1 fF with the low capacitance of ff_cold. The generator takes the unit side and the groups with their unit counts, and draws each unit with its own metal3 bottom plate, 0.14 um round the MIM. The top plate is reached through a square of MIM contacts of 1.6 um in the middle of the unit, under a metal4 cover of 1.72 um. A wider cover would add nothing physical, because the top plate lies between the cover and the bottom plate, but Magic extracts the metal4 over metal3 under it as a capacitance across the unit. With a cover over the whole MIM that came to 3.5 fF a unit, and with the small cover it is 1.04 fF.
+Every capacitor of the integrators, of the OTA's compensation and of the CMFB is built from one unit, a cap_mim_m3_1 of 6.175 um by 6.175 um. The kit's models give it 80.01 fF at tt (2.0 fF/um2 on the side grown by 0.15 um), 91.9 fF with the high capacitance of ss_hot and 69.1 fF with the low capacitance of ff_cold. The generator takes the unit side and the groups with their unit counts, and draws each unit with its own metal3 bottom plate, 0.14 um round the MIM. The top plate is reached through a square of MIM contacts of 1.6 um in the middle of the unit, under a metal4 cover of 1.72 um. A wider cover would add nothing physical, because the top plate lies between the cover and the bottom plate, but Magic extracts the metal4 over metal3 under it as a capacitance across the unit. With a cover over the whole MIM that came to 3.5 fF a unit, and with the small cover it is 1.04 fF.
 
 Units are placed in pairs that lie opposite each other about the centre of the array, nearest pairs first. Each group of even count therefore has its centroid exactly at the centre. Two groups of odd count share the innermost pair, one unit each, so their centroids lie equally far on either side (a last odd group shares its pair with a dummy). The other pairs go one at a time to the group that lags most behind its share of the pairs, so that every group spreads from the centre to the edge. Spare pairs stay dummies on the outside, and a full ring of dummy units surrounds the array. Each dummy has both plates on VSS. The rows and columns are chosen for the fewest units drawn, dummies included, and then for the squarest array.
 
 Bottom plates and top plates are routed apart, so that no plate of a group meets the other plate of the same group outside its units. Each unit drops a metal3 tab from its bottom plate to its group's metal1 bus below the row, and a metal4 stub from its cover to its group's metal3 track left of the column. Every unit of a group therefore has the same tab and stub. The tracks of a column run between two VSS guard tracks, every metal3 that is not a unit's own plate keeps the 1.34 um of rule capm.11 from the MIM, and one metal2 plane on VSS lies under all plates and over all buses. A bus reaches its tab through a hole in the plane, each track ends where its group's last unit in that column is, and each bus where its last unit in that row is. Bottom plates leave on metal2 at the left edge and top plates at the right edge, and the plane and the substrate ring are tied to VSS.
 
-The placement maps below are written by the generator into the build log (``make layouts``, lines ``build: NAME: map``). The top row is printed first and D is a dummy.
+The placement maps below are written by the generator into the build log (``make layouts``, lines ``build: NAME: map``), here from the run on the working tree at commit 76f2d4a with uncommitted changes. The top row is printed first and D is a dummy.
 
 First integrator, 70 units in 10 rows of 7, 108 units drawn:
 
@@ -732,21 +764,36 @@ Second integrator, 38 units in 8 rows of 5 with one spare pair, 70 units drawn:
    D B E C A D D
    D D D D D D D
 
-OTA compensation and CMFB, 12 units in 4 rows of 3, 30 units drawn:
+OTA Miller capacitors, 36 units in 6 rows of 6, 64 units drawn:
 
 .. code-block:: text
 
-   A ccp, B ccn, C cmp, E cmn, F crp, G crn, D dummy
-   D D D D D
-   D B B A D
-   D A E G D
-   D F C A D
-   D A B B D
-   D D D D D
+   A ccp, B ccn, D dummy
+   D D D D D D D D
+   D B B B A A A D
+   D B B B A A A D
+   D B B B A A A D
+   D A A A B B B D
+   D A A A B B B D
+   D A A A B B B D
+   D D D D D D D D
 
-Cs1, Cf2, Cc and every other group of even count have their centroid at the centre. Cf1p and Cf1n lie 0.02 of a row pitch below and above it, Cu2p and Cu2n 0.10 of a row pitch. The single units of the third array cannot lie at the centre of a grid with no middle unit, so cmp and cmn lie half a row pitch from it, and crp and crn one column and half a row pitch. The third array is a first estimate for one OTA: a Miller capacitor of 4 units (0.32 pF) a side, against the 0.34 pF of the architecture's loop model, and one unit a side for the CMFB sense and refresh capacitors. The OTA design will set these counts.
+CMFB sense and refresh capacitors, 6 units in 3 rows of 2, 20 units drawn:
 
-The unit pitch depends on the number of groups, because each channel holds a track or bus for each. The areas are those of ``make signoff`` at commit ce60d68.
+.. code-block:: text
+
+   A cmp, B cmn, C crp, E crn, D dummy
+   D D D D
+   D B A D
+   D C E D
+   D A B D
+   D D D D
+
+Cs1, Cf2, Cc, Cm and every other group of even count have their centroid at the centre. Cf1p and Cf1n lie 0.02 of a row pitch below and above it, Cu2p and Cu2n 0.10 of a row pitch. The single units crp and crn share the middle row of the CMFB array, so they lie half a column pitch left and right of the centre. In the Miller array each pair has a mirror image about the vertical centre line at the same distance, and ccp, which is listed first, takes the first of each two. Each half of Cc therefore fills two opposite quadrants of 3 by 3 units, with its centroid still at the centre.
+
+The Miller array holds 18 units a side for the OTA's compensation, 1.46 pF at tt after extraction (table below). The CMFB array holds 2 units a side for the sense capacitors and 1 unit a side for the refresh capacitors.
+
+The unit pitch depends on the number of groups, because each channel holds a track or bus for each. The areas are those of the outline check of ``make layouts`` on the working tree at commit 76f2d4a with uncommitted changes, and the two integrator arrays have the same areas in ``make signoff`` at commit ce60d68.
 
 .. list-table::
    :header-rows: 1
@@ -767,15 +814,20 @@ The unit pitch depends on the number of groups, because each channel holds a tra
      - 70
      - 14.975 x 13.595
      - 14377
-   * - mimarray_u6p175_ccp4_ccn4_cmp1_cmn1_crp1_crn1
-     - 12
-     - 30
-     - 13.695 x 12.275
-     - 5139.1
+   * - mimarray_u6p175_ccp18_ccn18
+     - 36
+     - 64
+     - 11.135 x 9.635
+     - 6978.6
+   * - mimarray_u6p175_cmp2_cmn2_crp1_crn1
+     - 6
+     - 20
+     - 12.415 x 10.955
+     - 2788.0
 
-With one compensation array in each OTA the modulator holds 238 units (132 active, 106 dummies) on 39,464 um2. Architecture section 4.3 counted about 230 units on about 20,000 um2 at a pitch of 7.8 um by 11 um. The count agrees, but the drawn pitch is 136 um2 to 204 um2 a unit against 86 um2, because of the guard tracks, the channels of one track and one bus a group, and the keep-out of capm.11 on both sides of each channel. Added to the 8,000 um2 of the other blocks and 10,000 um2 of routing that section 4.3 allows, the modulator comes to about 58,000 um2 of the 80,000 um2 limit.
+With one Miller array and one CMFB array for each of the two OTAs, the modulator holds 346 units (192 active, 154 dummies) on 48,719 um2, 61 % of the 80,000 um2 limit. The drawn pitch is 107 um2 to 204 um2 a unit, against 86 um2 at the 7.8 um by 11 um pitch of the first area estimate (section 1 of the design review, finding R11), because of the guard tracks, the channels of one track and one bus a group, and the keep-out of capm.11 on both sides of each channel. Architecture section 4.3 still counts the earlier arrays (238 units on 39,464 um2) and allows 32 active units an OTA for the compensation and CMFB capacitors, where the drawn arrays hold 42.
 
-The bench benches/mim_caps.sp runs under ``signoff run`` on the extracted netlists at the three corners. It drives one plate net at a time with 1 V AC at 1 MHz, every other net at AC ground. The current into the group's other plate gives its capacitance, and what the driven plate sends anywhere else is its parasitic to ground (VSS, the shield and every other plate). The table gives the figures of ``signoff run signoff/enamel.toml`` at commit ce60d68 (build/signoff/enamel/spec/mim_caps/CORNER/run.log). The extraction gives the same parasitics at every corner, so they are given once.
+The bench benches/mim_caps.sp runs under ``signoff run`` on the extracted netlists at the three corners. It drives one plate net at a time with 1 V AC at 1 MHz, every other net at AC ground. The current into the group's other plate gives its capacitance, and what the driven plate sends anywhere else is its parasitic to ground (VSS, the shield and every other plate). The table gives the figures of ``signoff run signoff/enamel.toml --only spec`` on the working tree at commit 76f2d4a with uncommitted changes (build/signoff/enamel/spec/mim_caps/CORNER/run.log). Every integrator row is the same as in ``signoff run signoff/enamel.toml`` at commit ce60d68. The extraction gives the same parasitics at every corner, so they are given once.
 
 .. list-table::
    :header-rows: 1
@@ -860,23 +912,41 @@ The bench benches/mim_caps.sp runs under ``signoff run`` on the extracted netlis
      - 49.8
      - 63.5
    * - ccp
-     - 324.19
-     - 371.80
-     - 280.49
-     - 37.1
-     - 68.7
+     - 1459.04
+     - 1673.26
+     - 1262.40
+     - 103.5
+     - 203.7
    * - ccn
-     - 324.20
-     - 371.80
-     - 280.50
-     - 42.2
-     - 58.4
-   * - cmp, cmn, crp, crn
+     - 1459.07
+     - 1673.29
+     - 1262.43
+     - 103.3
+     - 206.2
+   * - cmp
+     - 162.10
+     - 185.90
+     - 140.25
+     - 21.7
+     - 32.8
+   * - cmn
+     - 162.10
+     - 185.90
+     - 140.25
+     - 22.0
+     - 34.1
+   * - crp
      - 81.05
      - 92.95
      - 70.12
-     - 15.7 to 18.4
-     - 19.2 to 26.8
+     - 14.0
+     - 18.0
+   * - crn
+     - 81.05
+     - 92.95
+     - 70.12
+     - 11.7
+     - 19.7
 
 A unit after extraction is 81.05 fF at tt, 92.95 fF at ss_hot and 70.13 fF at ff_cold. As a hand check, the kit's area and perimeter coefficients for cap_mim_m3_1 at typical capacitance (2.00 fF/um2 and 0.19 fF/um) give 2.00 x 6.175 x 6.175 + 0.19 x 4 x 6.175 = 80.95 fF. The difference from the simulated 81.05 fF is 0.1 %, and from the model's own 80.01 fF it is the 1.04 fF of the cover that Magic extracts.
 
@@ -907,11 +977,11 @@ The ratios are held by the project's own rows mim_a1p to mim_d2n of signoff/enam
      - 0.0017 / 0.0011
      - 0.0022 / 0.0014
 
-The routing leaves a1 at 0.39999 in both halves, 0.003 % under the drawn 0.4, which is a tenth of its random sigma and moves no figure of the loop. The two halves of each group differ by at most 0.0016 % (Cc at ff_cold).
+The routing leaves a1 at 0.39999 in both halves, 0.003 % under the drawn 0.4, which is a tenth of its random sigma and moves no figure of the loop. The two halves of Cs1, Cf1, Cf2 and Cc differ by at most 0.0026 % (Cc at ff_cold).
 
 The first drawing ran every track and bus through every channel without guards, with the buses on metal2 beside the plates and under the tracks. Its errors reached 0.69 % for a1 and 1.63 % for Cd2/Cf2, and the halves of Cs1 differed by 0.52 %, because the outer tracks ran 1.2 um beside the plates of the next column and each group's top track crossed its own bottom bus once in every row (``signoff sim`` of mim_caps at tt, in the work leading to commit 73bd664). The guards, the buses under the plane and the trimmed tracks removed both causes. The parasitics still differ between the halves of a group by up to 42 % (cu2 top plates, 41 fF against 71 fF), because the tracks of the two halves end at different rows. A top-plate parasitic lowers the feedback factor of its integrator and a bottom-plate parasitic loads its switch, so the OTA's settling bench must use these figures.
 
-LVS compares each group as one MIM whose area is the sum of its units. A schematic that gave one group of the third array a W of 6.0 um, or one unit fewer, failed LVS (areas 37.05 um2 against 38.13 um2, and 114.4 um2 against 152.5 um2), run by hand with ``signoff run --only lvs`` on the first drawing, with the netlist edited and then restored.
+LVS compares each group as one MIM whose area is the sum of its units. A schematic that gave one group of the earlier compensation array (mimarray_u6p175_ccp4_ccn4_cmp1_cmn1_crp1_crn1) a W of 6.0 um, or one unit fewer, failed LVS (areas 37.05 um2 against 38.13 um2, and 114.4 um2 against 152.5 um2), run by hand with ``signoff run --only lvs`` on the first drawing, with the netlist edited and then restored.
 
 1.8 Guard-ring check
 ~~~~~~~~~~~~~~~~~~~~
