@@ -48,6 +48,10 @@ echo tail_v = $&tail_v
 echo pair_vsd_v = $&pair_vsd_v
 echo pair_vdsat_v = $&pair_vdsat_v
 echo pair_margin_v = $&pair_margin_v
+let header_drop_mv = (v(vdd) - v(xota.sp)) * 1000
+let footer_drop_mv = v(xota.sn) * 1000
+echo header_drop_mv = $&header_drop_mv
+echo footer_drop_mv = $&footer_drop_mv
 set oprun = $curplot
 
 * 1 % point: the highest output voltage at which the copy still gives 99 %

@@ -23,14 +23,14 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - blocks ota_gain, ota_pm and sndr
      - The CMFB acts on the gates of the second-stage PMOS loads, and the first stage sets its own common mode.
      - ota_loop reports the sign and phase margin of the common-mode loop at three corners
-     - open
+     - closed: ota_loop breaks the common-mode loop at the CMFB's control pin and prints +1 with 102 to 107 degrees of margin in all three networks at the three corners (signoff run at commit 81b13a2, datasheet section 2.4)
    * - R2
      - The first integrator used 96 % of the OTA output window at -6 dBFS
      - With a1 = 0.5 a peak of 2.24 reference units swings 0.263 V to 0.937 V per side against a window of 0.25 V to 0.95 V, and a window 17 mV narrower dropped the model's SNDR under 70 dB.
      - little margin on sndr
      - a1 = 0.4 and g = 1/5, so Cf1 = Cs1 / 0.4, which the sizing report sets at 2.0 pF
-     - make model prints the state peaks (model report section 4, tests/run.test), make sizing prints both swing margins (sizing report section 4), and ota_loop reports the gain at 0.25 V and 0.95 V
-     - swing covered by make sizing, ota_loop open
+     - make model prints the state peaks (model report section 4, tests/run.test), make sizing prints both swing margins (sizing report section 4), and ota_loop reports the gain with the outputs held 0.6 V and 0.7 V apart
+     - closed: 54.0 dB to 56.5 dB with the outputs 0.6 V apart (row ota_gain_swing) and 51.8 dB to 55.2 dB 0.7 V apart at the three corners (datasheet section 2.4); at ff 85 C 1.14 V the first reads 48.1 dB and stands as a listed case
    * - R3
      - The code test left the comparator 6.25 mV at its narrowest decision
      - With g = 1/8 the first decision in the bins next to zero is g x 0.6 V / 12. A comparator that only meets the 20 mV row (sigma 6.7 mV) exceeds that on 35 % of dies.
@@ -58,14 +58,14 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - blocks ota_pm at the crossing
      - plain Miller compensation with no nulling gate, the right-half-plane zero above 140 MHz
      - ota_loop at three corners and at the ss, -40 C, 1.14 V crossing
-     - open
+     - closed: plain Miller capacitors, 70.5 to 70.8 degrees in phase 2 at the three corners and 71.8 degrees at ss -40 C 1.14 V (datasheet sections 2.4 and 2.5)
    * - R7
      - The quarter-width tail faults are probably not caught
      - The first-stage gain falls only 1.8 dB at a quarter of the tail current, the phase margin rises, and a slew model gives 73 dB of SNDR at Cc = 0.34 pF.
      - fault coverage
      - Expected misses are listed with their figures. The design is not changed to catch them.
      - the two fault entries, with ota_settle figures of the patched copy
-     - open
+     - the gain entry is in signoff/enamel.toml and not caught: the patched copy keeps 54.9 dB to 55.5 dB (datasheet section 2.7), a listed miss; the SNDR entry and ota_settle of the patched copy wait for their benches
    * - R8
      - The CI time did not close
      - The plan's review timed a 153-transistor calibration deck at 143 timepoints a clock and 1.3 ms each. Ten long runs of 4,096 clocks came to 63 to 125 minutes on two cores, and trnoise at 1 ns multiplied the timepoints by 6.9.

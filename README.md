@@ -8,10 +8,10 @@ The project has two commands, both run from the repository root. `make signoff` 
 
 | Command | What it does |
 |---|---|
-| `make signoff` | draws every layout with Magic and checks its outline, netlists every schematic with xschem, checks the extracted symmetry of the matched pairs and the guard rings of every variant, then runs `signoff run signoff/enamel.toml` |
+| `make signoff` | draws every layout with Magic and checks its outline, netlists every schematic with xschem (variants, blocks and benches), checks the extracted symmetry of the matched pairs and the guard rings of every variant, then runs `signoff run signoff/enamel.toml` |
 | `make test` | runs the project's own tests (tcltest) and ends with a line `N passed, N failed` |
 
-Four more targets print reports.
+Five more targets print reports or views.
 
 | Command | What it prints |
 |---|---|
@@ -19,8 +19,11 @@ Four more targets print reports.
 | `make rings` | the guard rings of every variant: closed in tap, local interconnect and metal1, round every device of their kind, tied to VSS or VDD, the n ring in its n-well (datasheet section 1.8), also run by `make signoff` |
 | `make sizing` | the noise budget against OSR and the capacitor picks (doc/sizing.rst) |
 | `make model` | the published code tables, the DC-input codes and the loop model's state ranges and SNDR (doc/model.rst) |
+| `make pictures` | the block schematics as doc/NAME.svg for the datasheet |
 
 `make simnetlists` writes each variant's netlist with its junction areas to build/netlist/sim, for the characterisation decks in benches/char, which run from build/char (for example `ngspice -b ../../benches/char/logic.sp`).
+
+`make netlists` also writes each block's netlist (build/netlist/ota.spice) and each bench's deck (build/bench/ota_loop.sp) from its xschem schematic. Runs outside CI, at the corner crossings and for second simulations, use `signoff sim signoff/crossings.toml BENCH --corner NAME`, which adds corners and benches to the sign-off configuration (datasheet section 2.5).
 
 `bash .ci/run` is what CI runs: it installs what a fresh machine lacks, runs both commands and prints signoff/pending.
 
@@ -47,7 +50,7 @@ The flow needs the tools below on PATH, and the sky130A kit under `$PDK_ROOT` (d
 | signoff | sign-off |
 | magic | layout generators, DRC and extraction |
 | netgen | LVS (called by signoff) |
-| xschem | schematics, symbols and netlists |
+| xschem | schematics, symbols, netlists, bench decks and pictures |
 | ngspice | benches and characterisation decks |
 | klayout | DRC (called by signoff) and the outline check of every built cell |
 | tclsh with tcltest | generators' checks, sizing, loop model and the test suite |
@@ -78,13 +81,23 @@ The conventions are the following.
 | rings | closed loops of tap, local interconnect and metal1, 0.34 um wide, crossed by signals on metal2 only |
 | variant names | family, then each parameter with its value, with p for the decimal point (tgate_wn112_wp112_l0p35_f14) |
 
-## 5. Repository
+## 5. Blocks
+
+Each block is an xschem schematic and symbol in blocks/NAME/, built from the variants above only. They are not laid out yet.
+
+| Block | Ports |
+|---|---|
+| ota, two-stage Miller OTA with its bias and VCMI | INP INN OUTP OUTN CMC VCMI IBIAS RST VDD VSS |
+| cmfb, switched-capacitor common-mode feedback | OUTP OUTN CMC CMREF VCM PH1 PH1B PH2 PH2B VDD VSS |
+
+## 6. Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | conventions, drawing helpers, one folder per primitive, the variants table |
-| benches/ | ngspice benches, characterisation decks, fft.py and the expected DC-input codes |
-| signoff/ | enamel.toml, the locked limits copy, pending |
+| blocks/ | one folder per block: schematic and symbol |
+| benches/ | xschem benches, plain ngspice decks for runs outside CI, characterisation decks, fft.py and the expected DC-input codes |
+| signoff/ | enamel.toml, the locked limits copy, pending, crossings.toml for runs outside CI |
 | tests/ | the project's own tests, tests/cases/ for inputs written here, tests/fixtures/ for files copied from elsewhere |
 | sizing/ | noise budget and capacitor sizing script |
 | model/ | behavioural loop model, code tables and DC-input codes |
