@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
-# variants.tcl : every sized primitive the blocks use
+# variants.tcl : every sized primitive of the library
 # ----------------------------------------------------------------------------
 
-# Input sampling and output-plate reset switch, CMFB switch, small switch
+# Input sampling switch, CMFB switch, small switch
 enamel::variant tgate  {wn 112 wp 112 l 0.35 f 14}
 enamel::variant tgate  {wn 12  wp 12  l 0.35 f 3}
 enamel::variant tgate  {wn 2   wp 2   l 0.35 f 1}
@@ -35,6 +35,9 @@ enamel::variant logic  {gate nor2  wn 1 wp 4 l 0.35 f 1}
 # OTA tail and VCMI replica tail from IBIAS, then the OTA's n bias mirror
 enamel::variant mirror {type p w 80 l 2 wc 80 lc 0.5 r {1.6 0.2} f 20 b 20}
 enamel::variant mirror {type n w 16 l 2 wc 16 lc 0.5 r {0.5 0.5} f 8  b 6}
+
+# First bias mirror sizes, used by no block, kept with their
+# characterisation as the smaller tail and a 1:1 sink
 enamel::variant mirror {type p w 40 l 2 wc 40 lc 0.5 r 1.6       f 10 b 8}
 enamel::variant mirror {type n w 16 l 2 wc 32 lc 0.5 r 1         f 8  b 6}
 

@@ -6,7 +6,7 @@ enamel-kit datasheet
 
 Each primitive is drawn by a Magic Tcl generator inside its own closed guard ring, and each size used by a block is a named variant with its own xschem schematic and symbol. All devices are nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um.
 
-The outline of every cell is the box from the origin to its far corner, a whole number of 0.46 um steps each way, and every layer lies inside it, implants and wells included. Each generator sets it as the abutment box, which Magic writes on the boundary layer 235/4, and ``make layouts`` fails when cells/outline.py finds a layer outside it. The variants drawn so far are listed below with the area of that outline, which the outline check and sign-off report alike (``make signoff`` at commit afa06e6).
+The outline of every cell is the box from the origin to its far corner, a whole number of 0.46 um steps each way, and every layer lies inside it, implants and wells included. Each generator sets it as the abutment box, which Magic writes on the boundary layer 235/4, and ``make layouts`` fails when cells/outline.py finds a layer outside it. Every variant of cells/variants.tcl is listed below with the area of that outline.
 
 .. list-table::
    :header-rows: 1
@@ -20,28 +20,56 @@ The outline of every cell is the box from the origin to its far corner, a whole 
      - input sampling switch
      - 286.1
      - A B EN ENB VDD VSS
+   * - tgate_wn12_wp12_l0p35_f3
+     - CMFB switch
+     - 75.5
+     - A B EN ENB VDD VSS
    * - tgate_wn2_wp2_l0p35_f1
-     - CMFB and reset switch
+     - small switch
      - 44.0
      - A B EN ENB VDD VSS
-   * - ccpair_p_w48_l0p35_f8_abba
+   * - ccpair_p_w48_l0p7_f8_abba
      - OTA input pair
-     - 194.7
+     - 262.4
      - DA DB GA GB S VDD
    * - ccpair_n_w32_l1_f8_abba
-     - comparator input pair
+     - comparator input pair, OTA second-stage footer
      - 242.7
      - DA DB GA GB S VSS
-   * - mirror_p_w40_l2_wc40_lc0p5_r1p6_f10_b8
-     - OTA 1 tail from IBIAS
-     - 983.9
-     - IN BIAS OUT1 VDD
-   * - mirror_n_w16_l2_wc32_lc0p5_r1_f8_b6
-     - 1:1 sink of the bias tree
-     - 756.9
-     - IN BIAS OUT1 VSS
+   * - ccpair_p_w48_l0p35_f8_abba
+     - OTA second-stage header
+     - 194.7
+     - DA DB GA GB S VDD
+   * - ccpair_n_w8_l2_f8_abba
+     - OTA first-stage loads, diode-connected
+     - 224.7
+     - DA DB GA GB S VSS
+   * - ccpair_n_w7p6_l2_f8_abba
+     - OTA first-stage loads, cross-coupled
+     - 224.7
+     - DA DB GA GB S VSS
+   * - ccpair_n_w72_l2_f16_abba
+     - OTA second stage
+     - 691.3
+     - DA DB GA GB S VSS
+   * - ccpair_p_w256_l2_f32_abba
+     - OTA second-stage loads
+     - 1818.1
+     - DA DB GA GB S VDD
+   * - ccpair_p_w16_l2_f4_abab
+     - OTA bias, plain copies of IBIAS
+     - 255.8
+     - DA DB GA GB S VDD
+   * - ccpair_p_w8_l0p5_f4_abab
+     - OTA bias, VCMI follower
+     - 93.1
+     - DA DB GA GB S VDD
+   * - ccpair_p_w4_l2_f4_abab
+     - OTA bias, VCMI replica
+     - 148.5
+     - DA DB GA GB S VDD
    * - logic_inv_wn1_wp2_l0p35_f1
-     - clock generator, SR latch and DAC logic
+     - clock generator, SR latch and DAC logic, OTA reset inverter
      - 42.3
      - A Y VDD VSS
    * - logic_inv_wn4_wp8_l0p35_f4
@@ -56,6 +84,22 @@ The outline of every cell is the box from the origin to its far corner, a whole 
      - non-overlap and DAC select
      - 52.9
      - A B Y VDD VSS
+   * - mirror_p_w80_l2_wc80_lc0p5_r1p6x0p2_f20_b20
+     - OTA tail (OUT1) and VCMI replica tail (OUT2) from IBIAS
+     - 2200.6
+     - IN BIAS OUT1 OUT2 VDD
+   * - mirror_n_w16_l2_wc16_lc0p5_r0p5x0p5_f8_b6
+     - OTA n bias mirror
+     - 491.6
+     - IN BIAS OUT1 OUT2 VSS
+   * - mirror_p_w40_l2_wc40_lc0p5_r1p6_f10_b8
+     - earlier OTA tail from IBIAS, in no block
+     - 983.9
+     - IN BIAS OUT1 VDD
+   * - mirror_n_w16_l2_wc32_lc0p5_r1_f8_b6
+     - earlier 1:1 sink of the bias tree, in no block
+     - 756.9
+     - IN BIAS OUT1 VSS
    * - mimarray_u6p175_cs1p10_cs1n10_cf1p25_cf1n25
      - first integrator, Cs1 and Cf1
      - 14809
@@ -73,7 +117,7 @@ The outline of every cell is the box from the origin to its far corner, a whole 
      - 2788.0
      - CMP_T CMP_B CMN_T CMN_B CRP_T CRP_B CRN_T CRN_B VSS
 
-The widths are totals per device (tgate, logic), per side of the pair (ccpair) or of the reference branch (mirror), and f is the number of fingers. The MIM arrays are named by the side u of the unit MIM and the unit count of each group. The mirror areas and the logic areas come from ``make signoff`` at commit dc57dd8, and the areas of the two integrator arrays from ``make signoff`` at commit ce60d68. The areas of the Miller and CMFB arrays come from the outline check of ``make layouts`` on the working tree at commit 76f2d4a with uncommitted changes, which gives the same areas for the integrator arrays.
+The widths are totals per device (tgate, logic), per side of the pair (ccpair) or of the reference branch (mirror), and f is the number of fingers. A mirror has one output for each entry of r, whose ratios are joined by x in the name. The MIM arrays are named by the side u of the unit MIM and the unit count of each group. The areas are the lines ``outline: NAME: ...`` of the outline check of ``make layouts`` on the working tree at commit 81b13a2. The GDS was up to date with the generators, so the check was run alone with the Makefile's klayout command. Every area that the earlier runs gave (``make signoff`` at commits afa06e6, dc57dd8 and ce60d68, and ``make layouts`` at commit 76f2d4a) is repeated to the printed digit. The two earlier mirrors are kept for the figures of section 1.5, although no block uses them now.
 
 A pair is drawn as two rows of fingers. The lower row is the upper one turned by 180 degrees about the cell centre with A and B exchanged, so side B, with every strap, bus and join, is the exact image of side A. Each row holds an ABBA group of each device, so both devices have their centroid at the centre of the cell in both directions. The source bus runs between the rows, the drain buses run above and below them, and the gate and drain joins of side A run on the left and those of side B on the right. Each row ends in a dummy finger with its gate tied to the rail, four in all. The pattern abba therefore needs f to be a multiple of 8 and abab a multiple of 4.
 
@@ -226,14 +270,16 @@ The difference is the switch's own capacitance on its output side. At tt the DC 
 
 The CMFB moves each refresh capacitor between VCM and CMREF in phase 2 and between the OTA output and CMC in phase 1, through a switch at each plate, and all four nodes sit near mid-rail. At the crossing the CMFB switch peaks at 71.5 kOhm at 0.585 V, and the pair settles there with 14.8 ns. That is 6.3 time constants in 93 ns, and 21 % under the 18.6 ns allowed. The figure covers any level of the four nodes from 0.3 V to 0.9 V, because both plates sit where the resistance peaks and the capacitor has the unit's high capacitance.
 
-While RST is high the OTA's output branches are off, so the output-plate switch alone discharges Cf1 towards VCM. It must do so with a time constant of at most 20 ns at the crossing (section 3 of the design review, finding T5, and architecture section 3.2). The input switch gives 17.9 ns on 2.0 pF at 0.6 V, which is 10 % under the limit. An initial error of 0.6 V falls to 1 mV in ln(600) = 6.40 time constants, so RST must stay high for at least 115 ns at the crossing, less than one clock period at 5.12 MHz. This width is conservative, because the resistance is lower away from mid-rail, where the discharge starts. Note that the kit's ss models carry typical MIM capacitance. With high capacitance Cf1 grows to about 2.33 pF (25 units of 93 fF), and a hand estimate from the figures above adds 8.28 kOhm x 0.33 pF = 2.7 ns, which would put the time constant at about 20.6 ns, 3 % over the limit. With its own capacitance scaled by width, the next size, 128 / 128 um in 16 fingers (7.24 kOhm at 0.6 V), would give about 18.2 ns there.
+While RST is high the OTA's output branches are off, so the output-plate switch alone discharges Cf1 towards VCM. It must do so with a time constant of at most 20 ns at the crossing (section 3 of the design review, finding T5, and architecture section 3.2). The input switch gives 17.9 ns on 2.0 pF at 0.6 V, which is 10 % under the limit. An initial error of 0.6 V falls to 1 mV in ln(600) = 6.40 time constants, so RST must stay high for at least 115 ns at the crossing, less than one clock period at 5.12 MHz. This width is conservative, because the resistance is lower away from mid-rail, where the discharge starts. Note that the kit's ss models carry typical MIM capacitance. With high capacitance Cf1 grows to about 2.33 pF (25 units of 93 fF), and a hand estimate from the figures above adds 8.28 kOhm x 0.33 pF = 2.7 ns, which would put the time constant at about 20.6 ns, 3 % over the limit. With its own capacitance scaled by width, the next size, 128 / 128 um in 16 fingers (7.24 kOhm at 0.6 V), would give about 18.2 ns there. The output-plate reset switch of Cf1 is therefore chosen as 128 / 128 um in 16 fingers, so that the limit holds with high capacitance as well, and with it RST must stay high for about 6.40 x 18.2 ns = 117 ns. It is added to the variants when the integrator is drawn.
 
 The small switch is too slow for the CMFB at the crossing, where it gives 33.6 ns on 100 fF alone. Its 17.1 kOhm at 0.6 V and tt matters for the reset case of section 2 of the design review: any current that an OTA pushes into it during reset appears as a voltage on Cf2.
 
 1.2 OTA input pair
 ~~~~~~~~~~~~~~~~~~
 
-OTA 1 runs 8 uA in each input device, and the settling term of the noise budget needs a gm of at least 88 uS at ss_hot. The input common mode VCMI is about 0.3 V, so the source of the pair sits at VCMI plus VSG, and whatever remains below VDD is the headroom of the tail source. The table gives one pfet at 8 uA with its drain at 0.4 V and its body at VDD (pfet_gm.sp). Noise is input-referred and integrated from 10 Hz to 20 kHz, flicker included.
+OTA 1 runs 8 uA in each input device, and the settling term of the noise budget needs a gm of at least 88 uS at ss_hot. The source of the pair sits at the input common mode VCMI plus VSG, and whatever remains below VDD is the headroom of the tail source. The table gives one pfet at 8 uA with its gate at 0.3 V, its drain at 0.4 V and its body at VDD (pfet_gm.sp). The row marked "body on source" has the body on the source instead, as the OTA ties the n-well of its pair to the tail node. Noise is input-referred and integrated from 10 Hz to 20 kHz, flicker included. The headroom column assumes VCMI at 0.3 V.
+
+The figures come from ``ngspice -b ../../benches/char/pfet_gm.sp`` from build/char on the working tree at commit 81b13a2 with uncommitted changes, in which the deck gained the length of 0.7 um and the row with the body on the source. That run repeats every earlier row to the printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -269,6 +315,18 @@ OTA 1 runs 8 uA in each input device, and the settling term of the noise budget 
      - 0.653
      - 0.19
      - 5.39
+   * - 48 / 0.7
+     - 118.0
+     - 14.8
+     - 0.702
+     - 0.14
+     - 5.28
+   * - 48 / 0.7, body on source
+     - 114.8
+     - 14.4
+     - 0.670
+     - 0.17
+     - 5.09
    * - 32 / 1
      - 104.4
      - 13.0
@@ -276,9 +334,11 @@ OTA 1 runs 8 uA in each input device, and the settling term of the noise budget 
      - 0.10
      - 5.14
 
-Every size in the table meets the gm target, and 88 uS from the first estimate is conservative. The longer devices lose the headroom that the tail source needs at the crossing (1.14 V - 0.3 V - VSG), so the pair is 48 / 0.35 um per side in eight fingers. Its gm is 126 uS at ss_hot, 134 uS at tt and 153 uS at the crossing, and its input capacitance is 36 fF per device at ss_hot.
+Every size in the table meets the gm target, and 88 uS from the first estimate is conservative. With VCMI fixed at 0.3 V the longer devices lose the headroom that the tail source needs at the crossing (1.14 V - 0.3 V - VSG), and the pair was first sized at 48 / 0.35 um for that reason.
 
-The noise of one device is 7.09 uV rms, so the pair adds 10.0 uV rms referred to the OTA input, against the 67 uV rms that a 70 dB SNDR at -6 dBFS allows for all noise in band. It is almost all flicker noise. As a hand check, a pure 1/f density of 82.8 nV/sqrt(Hz) at 1 kHz (the deck's spot figure at ss_hot) integrates from 10 Hz to 20 kHz to 82.8 nV x sqrt(1000 x ln 2000) = 7.2 uV rms, against 7.09 uV rms simulated. The loads and the rest of the OTA add to this, which the OTA's own noise run must show. The sizing script keeps 10.1 uV rms, the figure of the run before the decks set wnflag (section 1.6), which moves its total by about 0.01 dB, until the OTA's noise run replaces the term.
+The OTA pair is now 48 / 0.7 um per side in eight fingers (ccpair_p_w48_l0p7_f8_abba). At 0.5 um the pair's output conductance limited the gain of the first stage (section 2.3). VCMI now comes from a replica of the tail and a diode-connected pfet with its n-well on its source (section 2.1), so it follows the VSG of the pair over process, temperature and supply, and the tail keeps its headroom. The larger VSG of the longer device therefore costs no headroom. With its body on the source, as in the OTA, the device has a gm of 115 uS at ss_hot, 124 uS at tt and 145 uS at the crossing, and an input capacitance of 92 fF at ss_hot. Its VSG at the crossing is 32 mV lower than with the body at VDD.
+
+The noise of one device of the OTA pair is 5.09 uV rms, so the pair adds 7.20 uV rms referred to the OTA input, against the 67 uV rms that a 70 dB SNDR at -6 dBFS allows for all noise in band. It is almost all flicker noise. As a hand check, a pure 1/f density of 58.4 nV/sqrt(Hz) at 1 kHz (the deck's spot figure at ss_hot) integrates from 10 Hz to 20 kHz to 58.4 nV x sqrt(1000 x ln 2000) = 5.10 uV rms, against 5.09 uV rms simulated. With the body at VDD the spot figure of 60.8 nV/sqrt(Hz) gives 5.30 uV rms against 5.28 uV rms, and that of 48 / 0.35 um, 82.8 nV/sqrt(Hz), gives 7.2 uV rms against 7.09 uV rms. The loads and the rest of the OTA add to this, which the OTA's own noise run must show. The sizing script keeps 10.1 uV rms, the figure of the 48 / 0.35 um pair in the run before the decks set wnflag (section 1.6), which moves its total by about 0.01 dB, until the OTA's noise run replaces the term. It is therefore conservative for the present pair.
 
 1.3 Comparator input pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -334,7 +394,7 @@ Fingers of 1 um by 1 um simulate with mismatch once wnflag is set (section 1.6).
 
 A difference between the two sides of a pair after extraction is a systematic offset that no mismatch run shows. In the comparator's StrongARM latch the input pair discharges its two drain nodes, and a difference of capacitance dC between them moves the decision by about (dC/C)(I/gm) at the input. With I/gm of at most 75 mV, a limit of 1 % of the node capacitance keeps this under 0.75 mV, which is about half the pair sigma of section 1.3 and under a tenth of the narrowest code decision of 10 mV. Every matched net is therefore held to 1 %: its total capacitance, its coupling to every other net against the coupling of its partner to the partner of that net (DA to GA against DB to GB, DA to GB against DB to GA), each in percent of the larger total of the two, and the junction area and perimeter of its devices.
 
-``make symmetry`` extracts each pair with ``signoff extract`` and runs cells/symmetry.tcl on the netlist, and ``make signoff`` fails when a figure is over the limit. The table gives the figures of the run at commit afa06e6. Every coupling of side A equals that of side B to the printed digit, so every difference is 0.00 %.
+``make symmetry`` extracts each pair with ``signoff extract`` and runs cells/symmetry.tcl on the netlist, and ``make signoff`` fails when a figure is over the limit. The table gives the figures of the run at commit afa06e6. Every coupling of side A equals that of side B to the printed digit, so every difference is 0.00 %. The run of .ci/run at commit 81b13a2 checked the ten ccpair variants of the OTA and the comparator the same way, and every figure of every one is again 0.00 %.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +429,7 @@ The mirror is a wide-swing cascode. Each branch has a mirror device from the rai
 
 The generator takes the type, the width and length of the mirror device (w, l) and of the cascode (wc, lc), each as the total of the reference branch in f fingers, the output ratios r and the stack length b. Each output has r f fingers of the same size, in units of two fingers sharing their drain X. The mirror row is a palindrome of units, so every branch has its centroid at the row centre, with a dummy finger at each end. Over each unit sits its cascode island, X, gate, output, gate, X, with a dummy island at each end and the stack beyond the right one. A ratio of exactly 1 makes the output the image of the reference, and the cell is then drawn in two halves, the lower being the upper turned by 180 degrees with the reference and that output exchanged, as in the pair. Otherwise the cell is one row. A ratio that is not a whole number of units, two branches that each need the middle unit, or a cascode less than 0.295 um shorter than the mirror device (its island must fit the unit) is refused.
 
-The two variants are given below, with the currents for which they were sized.
+The four variants are given below, with the currents for which they were sized. The p mirrors source their outputs and the n mirrors sink theirs. In the OTA the reference of the tail mirror is IBIAS, and its BIAS stack is sunk by OUT1 of the n bias mirror. The reference and the BIAS stack of the n bias mirror are fed by plain pfet copies of IBIAS (section 2.1).
 
 .. list-table::
    :header-rows: 1
@@ -390,12 +450,22 @@ The two variants are given below, with the currents for which they were sized.
      - 10
      - 4 (two stacks)
      - two halves
+   * - mirror_p_w80_l2_wc80_lc0p5_r1p6x0p2_f20_b20
+     - 10 (IBIAS)
+     - 16 (tail), 2 (VCMI replica)
+     - 1
+     - one row
+   * - mirror_n_w16_l2_wc16_lc0p5_r0p5x0p5_f8_b6
+     - 2
+     - 1 (tail mirror's BIAS), 1 (VCMI replica)
+     - 2
+     - one row
 
-The mirror devices are 2 um long for output resistance and matching, and as wide as the area allows for a low saturation voltage. The p mirror's 1.6 needs units of 5 and 8, so its reference has ten fingers of 4 um, and the 1:1 n mirror has eight fingers of 2 um. The cascodes are 0.5 um long.
+The mirror devices are 2 um long for output resistance and matching, and as wide as the area allows for a low saturation voltage. The p mirror's 1.6 needs units of 5 and 8, so its reference has ten fingers of 4 um, and the 1:1 n mirror has eight fingers of 2 um. The OTA's tail mirror has twenty fingers of 4 um in its reference, at half the current density of the first p mirror, with 32 fingers for the tail and 4 for the replica. Its stack of twenty fingers is fed with 1 uA. The n bias mirror has eight fingers of 2 um at a fifth of the current density of the 1:1 n mirror, and four fingers in each output. The cascodes are 0.5 um long.
 
-The X nodes of the n mirror are images of each other, which ``signoff extract`` and cells/symmetry.tcl show (``tclsh cells/symmetry.tcl --pairs "xr xout1 IN OUT1"`` on the extracted netlist, at commit dc57dd8). The X nodes total 18.186 fF and 18.171 fF (0.08 %), their couplings to BIAS differ by 0.20 % and to VSS by 0.09 %, and their junctions are equal. Their couplings to IN and OUT1 differ by 2.1 fF each way, because every mirror gate sits on IN, and IN totals 34.2 fF against 14.3 fF for OUT1 for the same reason. Neither difference comes from the drawing, and neither moves a DC copy. The p mirror has no image pair, so it has no such figure.
+The X nodes of the n mirror are images of each other, which ``signoff extract`` and cells/symmetry.tcl show (``tclsh cells/symmetry.tcl --pairs "xr xout1 IN OUT1"`` on the extracted netlist, at commit dc57dd8). The X nodes total 18.186 fF and 18.171 fF (0.08 %), their couplings to BIAS differ by 0.20 % and to VSS by 0.09 %, and their junctions are equal. Their couplings to IN and OUT1 differ by 2.1 fF each way, because every mirror gate sits on IN, and IN totals 34.2 fF against 14.3 fF for OUT1 for the same reason. Neither difference comes from the drawing, and neither moves a DC copy. The other mirrors have no output of ratio 1, and so no image pair and no such figure.
 
-The table gives the figures of mirror.sp (``make simnetlists``, then ``ngspice -b ../../benches/char/mirror.sp`` from build/char, at commit ca5f700, 10 minutes on one core), each output held by a source. The compliance is the unbroken output range around 0.6 V in which the copy stays within 1 % of its value there, and the headroom is its distance from the rail that feeds the output.
+The figures of the tables below come from one run of mirror.sp, ``make simnetlists``, then ``ngspice -b ../../benches/char/mirror.sp`` from build/char on the working tree at commit 81b13a2 with uncommitted changes, 53 minutes on one core. In that run the deck takes the two new variants and a second output. Every output is held at 0.6 V by a source, and an output is swept while the others stay there. The compliance is the unbroken output range around 0.6 V in which the copy stays within 1 % of its value there, and the headroom is its distance from the rail that feeds the output. The run repeats every earlier figure of the first two mirrors in these two tables to the printed digit. Where two values are given they are those of OUT1 and OUT2. The two outputs of each new mirror have the same 1 % range.
 
 .. list-table::
    :header-rows: 1
@@ -455,8 +525,56 @@ The table gives the figures of mirror.sp (``make simnetlists``, then ``ngspice -
      - 0.314 to 0.994
      - 0.314
      - 3.40
+   * - mirror_p_w80_l2_wc80_lc0p5_r1p6x0p2_f20_b20
+     - tt
+     - 1.6017 / 0.2002
+     - 0 to 0.868
+     - 0.332
+     - 5.25 / 42.0
+   * -
+     - ss_hot
+     - 1.6027 / 0.1995
+     - 0 to 0.851
+     - 0.349
+     - 5.67 / 45.5
+   * -
+     - crossing
+     - 1.5968 / 0.1986
+     - 0 to 0.845
+     - 0.295
+     - 3.94 / 31.7
+   * -
+     - ff_cold
+     - 1.6002 / 0.2010
+     - 0 to 0.889
+     - 0.311
+     - 4.48 / 35.7
+   * - mirror_n_w16_l2_wc16_lc0p5_r0p5x0p5_f8_b6
+     - tt
+     - 0.5003 / 0.5003
+     - 0.184 to 1.2
+     - 0.184
+     - 246 / 246
+   * -
+     - ss_hot
+     - 0.4986 / 0.4986
+     - 0.208 to 1.2
+     - 0.208
+     - 289 / 289
+   * -
+     - crossing
+     - 0.4980 / 0.4980
+     - 0.164 to 1.14
+     - 0.164
+     - 205 / 205
+   * -
+     - ff_cold
+     - 0.5025 / 0.5025
+     - 0.159 to 1.2
+     - 0.159
+     - 190 / 190
 
-The bias level and the margin of the mirror devices over their saturation voltage at 0.6 V are given below.
+The bias level and the margin of the mirror devices over their saturation voltage at 0.6 V are given below. The output device of OUT2 is within 0.2 mV of that of OUT1 in both new mirrors, so the table gives OUT1.
 
 .. list-table::
    :header-rows: 1
@@ -507,10 +625,54 @@ The bias level and the margin of the mirror devices over their saturation voltag
      - 0.619
      - 10.0
      - 10.4
+   * - mirror_p_w80_l2_wc80_lc0p5_r1p6x0p2_f20_b20
+     - tt
+     - 0.434
+     - 207
+     - 212
+   * -
+     - ss_hot
+     - 0.420
+     - 220
+     - 228
+   * -
+     - crossing
+     - 0.201
+     - 193
+     - 185
+   * -
+     - ff_cold
+     - 0.434
+     - 187
+     - 189
+   * - mirror_n_w16_l2_wc16_lc0p5_r0p5x0p5_f8_b6
+     - tt
+     - 0.678
+     - 130
+     - 132
+   * -
+     - ss_hot
+     - 0.693
+     - 148
+     - 150
+   * -
+     - crossing
+     - 0.729
+     - 119
+     - 119
+   * -
+     - ff_cold
+     - 0.670
+     - 112
+     - 114
 
-At tt the copy ratios are within 0.13 % of the drawn width ratios of 1.6 and 1, and the output resistance is within 10 % of the hand value (gm + gmbs) / (gds gds) of the output cascode and mirror device at their operating point (2.56 MOhm against 2.76 MOhm for the p mirror, 3.55 MOhm against 3.91 MOhm for the n mirror). With ideal sources forcing the currents, a plain operating point at -40 C puts IN of the p mirror below -200 V in every process corner, so the deck raises both currents from zero in a DC sweep and stops if IN, BIAS or an X node leaves the rails. The n mirror's devices sit only 4 mV to 12 mV above their saturation voltage at 0.6 V, which the stack of six leaves, while the p mirror keeps about 0.1 V. The p mirror needs 0.33 V to 0.37 V from VDD for a 1 % copy, more than the 0.27 V that the OTA tail has at the crossing (section 1.2), which the OTA design must take up.
+At tt every copy ratio is within 0.13 % of its drawn width ratio, and every output resistance is within 10 % of the hand value (gm + gmbs) / (gds gds) of the output cascode and mirror device at their operating point. The hand values are 2.56 MOhm against 2.76 MOhm for the first p mirror, 3.55 MOhm against 3.91 MOhm for the 1:1 n mirror, 4.90 MOhm and 39.2 MOhm against 5.25 MOhm and 42.0 MOhm for the tail and the replica of the OTA's tail mirror, and 240 MOhm against 246 MOhm for each output of the n bias mirror. With ideal sources forcing the currents, a plain operating point at -40 C puts IN of the p mirror below -200 V in every process corner, so the deck raises every current from zero in a DC sweep and stops if IN, BIAS or an X node leaves the rails.
 
-The spread of the copy ratio is taken from 200 copies of each variant in the tt_mm corner with the seed fixed at 20261223 by ``setseed``, every device drawing its own mismatch. The Pelgrom estimate is gm/ID of the mirror device times sigma(dVT) = A / sqrt(2) x sqrt(1/(WL)ref + 1/(WL)out), where A is a pair figure sigma x sqrt(WL). For the n mirror A is the 7.3 mV um to 8.2 mV um of section 1.3. The datasheet has no pfet figure, so the deck also draws 200 pairs of diode-connected pfets of 8 / 2 um in two fingers, the p mirror's unit, at its current of 2 uA, which give a sigma of 3.26 mV (mean 0.42 mV), or 13.0 mV um. Only the mirror devices count, because an error at a cascode reaches the output divided by the cascode's intrinsic gain.
+The 1:1 n mirror's devices sit only 4 mV to 12 mV above their saturation voltage at 0.6 V, which the stack of six leaves, while the first p mirror keeps about 0.1 V. At their lower current densities the two new mirrors keep 0.11 V to 0.23 V. The first p mirror needs 0.33 V to 0.37 V from VDD for a 1 % copy, more than the 0.27 V that a pair of 48 / 0.35 um leaves the tail at the crossing with VCMI at 0.3 V (section 1.2). The OTA's tail mirror needs 0.30 V to 0.35 V, and its VCMI replica keeps the tail under the 1 % point at every corner (section 2.5). The OTA's headroom bench places the tail's 1 % point 8 mV to 12 mV lower than this deck at the same conditions (0.858 V against 0.868 V at tt, section 2.5). The bench refers the copy to its current at 0.5 V, where the output resistance of 5.25 MOhm adds about 0.12 % to the 16 uA, and the deck refers it to 0.6 V.
+
+In the OTA, OUT1 of the n bias mirror holds the tail mirror's BIAS, 0.201 V at the crossing, which is 37 mV above its 1 % range. OUT2 sits at VCMI, 0.09 V at the ss, -40 C, 1.14 V crossing (section 2.5), which is below the 1 % range of 0.164 V to 1.14 V, so at that corner the replica sink carries less than its nominal 1 uA.
+
+The spread of the copy ratio is taken from 200 copies of each variant in the tt_mm corner with the seed fixed at 20261223 by ``setseed``, every device drawing its own mismatch. The Pelgrom estimate is gm/ID of the mirror device times sigma(dVT) = A / sqrt(2) x sqrt(1/(WL)ref + 1/(WL)out), where A is a pair figure sigma x sqrt(WL). For the n mirrors A is the 7.3 mV um to 8.2 mV um of section 1.3. The datasheet has no pfet figure, so the deck also draws 200 pairs of diode-connected pfets of 8 / 2 um in two fingers, the p mirrors' unit, at each p mirror's unit current. At 2 uA they give a sigma of 3.26 mV (mean 0.42 mV), or 13.0 mV um, and at 1 uA, the unit current of the OTA's tail mirror, 3.44 mV (mean 0.29 mV), or 13.7 mV um. Only the mirror devices count, because an error at a cascode reaches the output divided by the cascode's intrinsic gain. The table gives the figures of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -522,17 +684,37 @@ The spread of the copy ratio is taken from 200 copies of each variant in the tt_
      - gm/ID (1/V)
      - Pelgrom estimate (%)
    * - mirror_p_w40_l2_wc40_lc0p5_r1p6_f10_b8
-     - 1.6017
-     - 1.26
+     - 1.6020
+     - 1.23
      - 10.5
      - 1.38
    * - mirror_n_w16_l2_wc32_lc0p5_r1_f8_b6
-     - 1.0009
-     - 1.85
+     - 1.0021
+     - 1.76
      - 14.4
      - 1.85 to 2.08
+   * - mirror_p_w80_l2_wc80_lc0p5_r1p6x0p2_f20_b20, OUT1
+     - 1.6011
+     - 1.16
+     - 13.0
+     - 1.28
+   * - mirror_p_w80_l2_wc80_lc0p5_r1p6x0p2_f20_b20, OUT2
+     - 0.1996
+     - 2.28
+     - 13.0
+     - 2.45
+   * - mirror_n_w16_l2_wc16_lc0p5_r0p5x0p5_f8_b6, OUT1
+     - 0.5020
+     - 3.77
+     - 22.0
+     - 3.47 to 3.90
+   * - mirror_n_w16_l2_wc16_lc0p5_r0p5x0p5_f8_b6, OUT2
+     - 0.5002
+     - 3.72
+     - 22.0
+     - 3.47 to 3.90
 
-Both spreads lie within 10 % of their estimates. With 200 copies each sigma is known to about 5 %.
+The Monte Carlo figures of the first two mirrors moved in this run, from a mean of 1.6017 and a sigma of 1.26 % for the p mirror and 1.0009 and 1.85 % for the n mirror. The pfet pairs at 1 uA now take their draws from the seeded sequence ahead of the copies, so the copies draw other samples. The moves are within the 5 % to which a sigma of 200 copies is known. Every spread lies within 11 % of its estimate, the p mirrors 7 % to 11 % under it.
 
 1.6 Logic gates
 ~~~~~~~~~~~~~~~
@@ -990,4 +1172,423 @@ Every primitive carries its own closed guard ring, a substrate ring on VSS round
 
 On the thirteen variants at commit b9be918 every cell passes, for example the first integrator's array with a p ring on VSS round 108 MIM units and the transmission gate with 14 nfet gates in its p ring and 14 pfet gates in its n ring. tests/rings.test draws 38 small cells in KLayout (tests/cases/rings/cases.py), among them a gap of one step in each ring layer, a gap at a corner, a pin label on the wrong net and a ring reached only through a transistor or a MIM, and runs the check on each. As a second opinion, four of them were extracted in Magic (tests/rings.test, cases rings-48 and rings-49). The nfet's bulk is the VSS node for the good p ring and a node of its own for the ring whose VSS label sits on a metal1 island and for the ring with no contacts, exactly as the check reads them, and the pfet's bulk in the good n ring is VDD.
 
-The fault guard_ring_open cuts one grid step of local interconnect and metal1 across the substrate ring of the transmission-gate family. ``signoff run`` applies it to a copy of the project and ``make rings`` there fails on both tgate variants, for example with ``rings: tgate_wn2_wp2_l0p35_f1: p ring at 0.125 0.180 gap in li1 at 2.555 5.460, gap in met1 at 2.555 5.460``. The fault mim_spacing_cut moves the corner dummy of each MIM array to 0.8 um below the MIM above it, under the 0.84 um of rule capm.2a, which the DRC of ``signoff run`` finds.
+The fault guard_ring_open cuts one grid step of local interconnect and metal1 across the substrate ring of the transmission-gate family. ``signoff run`` applies it to a copy of the project and ``make rings`` there fails on all three tgate variants, for example with ``rings: tgate_wn2_wp2_l0p35_f1: p ring at 0.125 0.180 gap in li1 at 2.555 5.460, gap in met1 at 2.555 5.460``. The fault mim_spacing_cut moves the corner dummy of each MIM array to 0.8 um below the MIM above it, under the 0.84 um of rule capm.2a, which the DRC of ``signoff run`` finds.
+
+2. OTA
+------
+
+Both integrators use one fully differential two-stage Miller OTA (cell ota) with a switched-capacitor common-mode feedback of its own (cell cmfb) beside it. Both cells are xschem schematics in blocks/ built from the primitive variants of section 1 only, so every device sits inside a primitive with its own ring. Neither is laid out yet, so the figures of this section are those of the schematics.
+
+.. image:: ota.svg
+   :alt: OTA schematic, primitive instances joined by net labels
+
+.. image:: cmfb.svg
+   :alt: CMFB schematic, primitive instances joined by net labels
+
+2.1 Circuit
+~~~~~~~~~~~
+
+The first stage is a PMOS common-centroid pair whose n-well is tied to its common source, the tail node, into NMOS loads of a diode-connected pair and a cross-coupled pair of slightly smaller width. The cross-coupled pair cancels most of the diode conductance for the differential signal, while the common mode of the first stage still sees the diodes, so the first stage sets its own common mode without a loop. The second stage is an NMOS common source with PMOS current-source loads, whose gates are the control pin CMC. A plain Miller capacitor of 18 MIM units (1.46 pF at tt after extraction) runs from each first-stage output to the output that it drives, with no nulling device.
+
+The tail is output OUT1 of a PMOS cascode mirror whose reference is the IBIAS pin, 1.6 times IBIAS (16 uA). Its output OUT2 (2 uA) is a replica of the tail for VCMI. A PMOS follower with its gate on the mirror's cascode bias takes half of that current, so the replica node REP sits one cascode gate-source voltage above the cascode gate, near the tail's own 1 % point. A diode-connected PMOS (8/2 um, n-well on its source like the pair) carries the other 1 uA from REP into an n-mirror sink, so VCMI sits that diode's source-gate voltage below REP. VCMI then follows the pair's source-gate voltage over process, temperature and supply, and the tail keeps its headroom (section 2.5). The reference and the cascode stack of the n mirror are fed by plain PMOS copies whose gates are on IBIAS itself, and the n mirror sinks the p mirror's cascode bias. The plain copies break the loop between the two cascode biases, so the bias tree has no state without current: from a supply ramp with no initial condition the tail reaches 15.94 uA at ff_cold and 15.90 uA at ss -40 C 1.14 V (ota_power_up, ``signoff sim signoff/crossings.toml ota_power_up --schematic`` at commit b32c16d).
+
+While RST is high the output branches carry no current, so the OTA cannot push its offset into the integrator's reset switches (review finding R4 and second review case S1). A PMOS header on the common source of the second-stage loads opens with RST, and an NMOS footer on the common source of the second stage opens with RSTB from an inverter. The first stage and the bias stay on, so the first-stage outputs keep their operating point through the reset. In normal operation the header drops 4.7 mV to 6.2 mV and the footer 4.8 mV to 8.2 mV at the three corners, each on a node that is a virtual ground for the differential signal (ota_headroom, ``signoff sim signoff/crossings.toml ota_headroom --schematic``). The output-plate reset switch of Cf1 that must then discharge Cf1 alone is sized in section 1.1.
+
+The CMFB holds two units (160 fF) from each output to CMC, the sense capacitors, and one unit a side, the refresh capacitors, which sit across the sense capacitors in phase 1 and are charged between VCM and CMREF in phase 2. The CMFB acts on the gates of the second-stage loads, where one inversion lies between the control pin and the outputs, so its loop is negative (review finding R1). CMREF is the IBIAS node. The second-stage loads have the length of the tail mirror's devices and nearly their current density (0.14 uA/um against 0.125 uA/um), so the refresh holds the load gates near the level at which they carry the second-stage current. The outputs' common mode then sits 36 mV to 44 mV under VCM at the three corners, because the loads run at a larger source-drain voltage and a little more current density than the mirror's reference.
+
+2.2 Ports
+~~~~~~~~~
+
+The OTA's ports are listed below in port order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - INP, INN
+     - in
+     - inputs, at VCMI in every phase, OUTP follows INP
+   * - OUTP, OUTN
+     - out
+     - outputs, common mode held near VCM by the CMFB
+   * - CMC
+     - in
+     - gates of the second-stage loads, from the CMFB
+   * - VCMI
+     - out
+     - input common mode for the summing-node switches, 0.09 V to 0.37 V (section 2.5)
+   * - IBIAS
+     - inout
+     - 10 uA sunk from the cell, also the CMFB's reference CMREF
+   * - RST
+     - in
+     - active high, output branches off
+   * - VDD, VSS
+     - inout
+     - 1.2 V supply and ground
+
+The CMFB's ports are listed below in port order. The switches are transmission gates, so each clock comes with its complement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - OUTP, OUTN
+     - in
+     - the OTA's outputs
+   * - CMC
+     - out
+     - to the OTA's CMC
+   * - CMREF
+     - in
+     - the OTA's IBIAS node
+   * - VCM
+     - in
+     - output common mode, 0.6 V
+   * - PH1, PH1B
+     - in
+     - phase 1 and its complement, refresh capacitors across the sense capacitors
+   * - PH2, PH2B
+     - in
+     - phase 2 and its complement, refresh capacitors to VCM and CMREF
+   * - VDD, VSS
+     - inout
+     - 1.2 V supply and ground
+
+2.3 Devices
+~~~~~~~~~~~
+
+The primitive instances of the OTA are given below. Sizes are per side of a pair, and a pair whose two halves are joined is used as one device, as the table says. Currents are at tt, or over the three corners where a range is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 34 16
+
+   * - Instance
+     - Variant
+     - Use
+     - Current
+   * - xtail
+     - mirror_p_w80_l2_wc80_lc0p5_r1p6x0p2_f20_b20
+     - tail (OUT1) and its replica (OUT2)
+     - 16 uA, 2 uA
+   * - xcopy
+     - ccpair_p_w16_l2_f4_abab
+     - plain copies of IBIAS for the n mirror
+     - 2 uA a side
+   * - xnbias
+     - mirror_n_w16_l2_wc16_lc0p5_r0p5x0p5_f8_b6
+     - sinks of the p cascode bias (OUT1) and of VCMI (OUT2)
+     - 1 uA each
+   * - xfol
+     - ccpair_p_w8_l0p5_f4_abab
+     - VCMI follower, both halves joined
+     - 1 uA
+   * - xrep
+     - ccpair_p_w4_l2_f4_abab
+     - VCMI diode, both halves joined, n-well on its source
+     - 1 uA
+   * - xpair
+     - ccpair_p_w48_l0p7_f8_abba
+     - input pair, n-well on the tail
+     - 8 uA a side
+   * - xdio
+     - ccpair_n_w8_l2_f8_abba
+     - diode-connected first-stage loads
+     - 4.4 uA a side
+   * - xcross
+     - ccpair_n_w7p6_l2_f8_abba
+     - cross-coupled first-stage loads
+     - 3.6 uA a side
+   * - xcs
+     - ccpair_n_w72_l2_f16_abba
+     - second stage
+     - 37 uA to 42 uA a side
+   * - xld
+     - ccpair_p_w256_l2_f32_abba
+     - second-stage loads, gates on CMC
+     - 37 uA to 42 uA a side
+   * - xcc
+     - mimarray_u6p175_ccp18_ccn18
+     - Miller capacitors, 18 units a side
+     -
+   * - xfoot
+     - ccpair_n_w32_l1_f8_abba
+     - second-stage footer, both halves joined
+     - 73 uA to 84 uA
+   * - xhead
+     - ccpair_p_w48_l0p35_f8_abba
+     - second-stage header, both halves joined
+     - 73 uA to 84 uA
+   * - xinv
+     - logic_inv_wn1_wp2_l0p35_f1
+     - RSTB for the footer
+     -
+
+The CMFB holds mimarray_u6p175_cmp2_cmn2_crp1_crn1 and eight switches tgate_wn12_wp12_l0p35_f3, whose refresh time constant at the ss, -40 C, 1.14 V crossing leaves 6.3 time constants in a 93 ns phase (section 1.1).
+
+The sizes started from the plan's runs and were changed where the OTA's own design runs, made on a scratch copy and not kept, showed a need. The pair is 0.7 um long, because at 0.5 um its output conductance (11.7 uS at tt) was the largest conductance on the first-stage outputs and held the gain at the swing point of ff 85 C 1.14 V to 46.5 dB (``signoff sim signoff/crossings.toml ota_loop --schematic`` at commit 76f2d4a). The second stage carries 37 uA to 42 uA a side and the Miller capacitors are 18 units a side, because phase 1, where the feedback factor is near 1, lost about 7 degrees once the integrator arrays' own parasitics were in the loop, and 14 units with 30 uA a side then left it under 55 degrees. The second-stage loads are 256/2 um for the current density of CMREF. A 384/2 um load lost about 1.5 dB at the ff 85 C 1.14 V swing point, because it moved the output common mode up.
+
+2.4 Loops at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+ota_loop (benches/ota_loop.sch, netlisted to a deck by ``make netlists``) runs three networks in one deck, each with its own OTA and CMFB and with the integrators' MIM array cells as capacitors. The first is the first integrator in phase 2, with Cs1 from the summing nodes to AC ground and Cf1 in feedback, which is the specification's network. The second is the first integrator in phase 1, with Cf1 alone around the OTA and Cu2 as its load. The third is the second integrator in phase 2, with Cf2 in feedback, Cu2, Cx2 and Cd2 on the summing nodes and 0.15 pF of comparator input on each output. Each output also carries 50 fF of wiring. The differential loop of each network is broken at the outputs and its common-mode loop at the control pin between the CMFB and the OTA, each by Tian's probe, which keeps the operating point. The summing nodes take their DC through 1 TOhm from VCMI plus half the differential output. The control pin takes its DC through a 1e12 H inductor from the level that the refresh holds, because the off-state leakage of the CMFB switches, not a 1 POhm tie, sets its DC in a plain operating point. The DC gain is the loop gain at 10 Hz divided by the feedback factor of the same run. The common-mode loop is read at 10 kHz, because below a few hundred hertz the switch leakage takes over from the capacitors. The gain at the swing point holds the outputs 0.6 V apart (10 % past the largest differential output that the loop model reaches at -6 dBFS) with the common mode left to the CMFB, and the edge gain holds them 0.7 V apart.
+
+The table gives the figures of ``signoff run signoff/enamel.toml`` at commit 81b13a2 (build/signoff/enamel/spec/ota_loop/CORNER/run.log), in a clean clone run by .ci/run. The OTA and CMFB are schematics there and the integrator arrays are their extracted netlists. The rows ota_gain and ota_pm of the specification and the project's own rows named in the first column hold these figures until the layout exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (row)
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - DC gain, dB (ota_gain)
+     - 57.31
+     - 56.30
+     - 57.80
+     - at least 50
+   * - gain with outputs 0.6 V apart, dB (ota_gain_swing)
+     - 55.55
+     - 54.04
+     - 56.50
+     - at least 50
+   * - gain with outputs 0.7 V apart, dB
+     - 53.83
+     - 51.85
+     - 55.23
+     -
+   * - phase 2, feedback factor
+     - 0.584
+     - 0.597
+     - 0.568
+     -
+   * - phase 2, unity-gain frequency, MHz
+     - 7.32
+     - 6.01
+     - 9.58
+     -
+   * - phase 2, phase margin, deg (ota_pm)
+     - 70.8
+     - 70.8
+     - 70.5
+     - at least 55
+   * - phase 1, feedback factor
+     - 0.832
+     - 0.849
+     - 0.813
+     -
+   * - phase 1, unity-gain frequency, MHz
+     - 10.20
+     - 8.38
+     - 13.32
+     -
+   * - phase 1, phase margin, deg (ota_pm_ph1)
+     - 62.0
+     - 62.2
+     - 61.5
+     - at least 55
+   * - second integrator, feedback factor
+     - 0.409
+     - 0.420
+     - 0.397
+     -
+   * - second integrator, unity-gain frequency, MHz
+     - 5.23
+     - 4.31
+     - 6.83
+     -
+   * - second integrator, phase margin, deg (ota_pm_int2)
+     - 78.1
+     - 78.0
+     - 78.0
+     - at least 55
+   * - common-mode loop sign, every network (ota_cm_sign and its two rows)
+     - +1
+     - +1
+     - +1
+     - +1
+   * - common-mode loop gain at 10 kHz, phase 2 / phase 1, dB
+     - 13.9 / 17.1
+     - 15.3 / 18.5
+     - 12.5 / 15.8
+     -
+   * - common-mode unity-gain frequency, phase 2 / phase 1, MHz
+     - 0.75 / 1.05
+     - 0.69 / 0.97
+     - 0.86 / 1.23
+     -
+   * - common-mode phase margin, phase 2 / phase 1 / second integrator, deg (ota_cm_pm and its two rows)
+     - 105.1 / 103.2 / 105.6
+     - 103.8 / 102.6 / 104.2
+     - 106.9 / 104.1 / 107.3
+     - at least 55
+   * - output common mode, V
+     - 0.561
+     - 0.564
+     - 0.556
+     -
+   * - VCMI, V
+     - 0.291
+     - 0.282
+     - 0.292
+     -
+   * - supply current of OTA and CMFB with IBIAS, uA
+     - 109.8
+     - 106.2
+     - 116.5
+     -
+
+Phase 1 is the hardest case, as the plan expected, because its feedback factor is 0.81 to 0.85 while its load is nearly that of phase 2. The array parasitics lower every feedback factor against the drawn capacitances (0.69 in phase 2 with the schematic arrays), which costs loop bandwidth and adds phase margin. Once the OTA itself is extracted its own Miller array adds about 180 fF of bottom-plate capacitance to each output, so phase 1 will lose a few degrees of this margin in the layout.
+
+2.5 Crossings and headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ota_loop was run once outside CI at the crossings of the operating range with ``signoff sim signoff/crossings.toml ota_loop --corner NAME`` at commit b32c16d (OTA and CMFB schematic, integrator arrays extracted). signoff/crossings.toml adds the corners ss_cold_low (ss, -40 C, 1.14 V), ff_hot_low (ff, 85 C, 1.14 V), ss_low_cap (ss, 27 C, low R and C) and ff_high_cap (ff, 27 C, high R and C) to the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - ss_cold_low
+     - ff_hot_low
+     - ss_low_cap
+     - ff_high_cap
+   * - DC gain, dB
+     - 56.75
+     - 53.21
+     - 57.26
+     - 57.21
+   * - gain with outputs 0.6 V apart, dB
+     - 54.83
+     - 48.11
+     - 55.55
+     - 55.43
+   * - gain with outputs 0.7 V apart, dB
+     - 52.87
+     - 44.27
+     - 53.81
+     - 53.72
+   * - phase margin, phase 2 / phase 1 / second integrator, deg
+     - 71.8 / 63.7 / 78.7
+     - 70.6 / 61.6 / 77.9
+     - 69.7 / 60.5 / 77.5
+     - 71.7 / 63.4 / 78.6
+   * - common-mode phase margin, phase 2 / phase 1 / second integrator, deg
+     - 104.9 / 102.8 / 105.4
+     - 105.5 / 103.3 / 105.9
+     - 106.1 / 103.7 / 106.6
+     - 104.3 / 102.8 / 104.8
+   * - supply current, uA
+     - 120.9
+     - 101.9
+     - 112.4
+     - 107.5
+
+Every figure holds at the crossings but the gain at the swing point of ff 85 C 1.14 V, 48.1 dB against the 50 dB of ota_gain_swing, which stands as a listed case in signoff/pending. At 1.14 V a 0.6 V differential output leaves each output device about 0.27 V, and at 85 C the second-stage load at the high output runs at 0.26 V source-drain with 0.135 V of saturation voltage, so its output conductance triples. The DC gain there is 53.2 dB.
+
+The headroom of the first stage is measured by ota_headroom, which holds a copy of the tail mirror on the OTA's own mirror and cascode gate voltages and sweeps its output to find the 1 % point, the highest voltage at which it still gives 99 % of its current at 0.5 V. The table gives its figures (``signoff sim signoff/crossings.toml ota_headroom --corner NAME --schematic`` at the commit of this section). The tail must keep at least 50 mV under its 1 % point everywhere, and the pair's margin is its source-drain voltage less its saturation voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - VCMI (V)
+     - tail (V)
+     - 1 % point (V)
+     - tail margin (mV)
+     - pair margin (mV)
+   * - tt
+     - 0.291
+     - 0.756
+     - 0.858
+     - 102
+     - 140
+   * - ss_hot
+     - 0.282
+     - 0.728
+     - 0.843
+     - 114
+     - 111
+   * - ff_cold
+     - 0.292
+     - 0.799
+     - 0.878
+     - 79
+     - 176
+   * - ss_cold_low
+     - 0.092
+     - 0.778
+     - 0.833
+     - 55
+     - 114
+   * - ff_hot_low
+     - 0.369
+     - 0.645
+     - 0.775
+     - 130
+     - 64
+
+VCMI runs from 0.09 V to 0.37 V, close to the range the plan expected of a replica (0.05 V to 0.39 V). At ss -40 C 1.14 V the VCMI sink of the n bias mirror sits at 0.09 V, under its own 1 % point of 0.164 V (section 1.5), and carries about 5 % less than its 1 uA, which the figures above include. The replica's drop grows with temperature faster than the tail needs, so the hot crossing gives the tail more margin and the pair less, and the cold low-supply crossing is the narrowest for the tail at 55 mV. The input common-mode range of the OTA is therefore the VCMI of each condition, which the summing-node switches take from the VCMI pin.
+
+2.6 Second simulation of the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/ota_lc_break.sp breaks the first integrator's loop at the OTA gates by a 1e12 H inductor and drives the gates through 1 F, with a second OTA biased alike as the gate load of the summing nodes. It agrees with the probe of ota_loop to 0.04 dB in DC gain and 0.05 degrees in phase margin at every corner and crossing (``signoff sim signoff/crossings.toml ota_lc_break --corner NAME`` at commit b32c16d, against the figures of sections 2.4 and 2.5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Corner
+     - DC gain, L/C (dB)
+     - DC gain, probe (dB)
+     - phase margin, L/C (deg)
+     - phase margin, probe (deg)
+   * - tt
+     - 57.30
+     - 57.31
+     - 70.79
+     - 70.77
+   * - ss_hot
+     - 56.29
+     - 56.30
+     - 70.89
+     - 70.85
+   * - ff_cold
+     - 57.80
+     - 57.80
+     - 70.55
+     - 70.55
+   * - ss_cold_low
+     - 56.74
+     - 56.75
+     - 71.82
+     - 71.80
+   * - ff_hot_low
+     - 53.21
+     - 53.21
+     - 70.60
+     - 70.58
+
+The bench's own decisions (the first falling crossing, a crossing past the sweep's end, a positive loop, the reading at 10 kHz) are tested on stand-ins in tests/ota_loop.test against exact figures of the stand-ins.
+
+2.7 Quarter-width tail
+~~~~~~~~~~~~~~~~~~~~~~
+
+The fault ota_tail_quarter_gain draws the tail mirror's OUT1 device at a quarter of its width (tests/faults/ota_tail_quarter_gain.patch). On a patched copy the tail falls to about 4 uA, and with it the first-stage load currents and the second stage, whose current is set by the width ratio to the loads. The gains scale with the currents, so the DC gain falls only to 55.5 dB (tt), 54.9 dB (ss_hot) and 55.1 dB (ff_cold), while the phase-2 unity-gain frequency falls from 7.3 MHz to 2.6 MHz at tt and the supply current from 110 uA to 43 uA (``signoff sim signoff/enamel.toml ota_loop --corner NAME --schematic`` on a copy of commit 1112cbf with the patch applied). The fault is therefore not caught by ota_gain, as review finding R7 expected, and it stands in signoff/pending as a listed miss. Until the layout exists the row itself fails without the fault, so sign-off cannot judge the fault at all yet.
+
+2.8 Supply current
+~~~~~~~~~~~~~~~~~~
+
+One OTA with its CMFB draws 106 uA to 116 uA at the three corners and up to 121 uA at ss -40 C 1.14 V (sections 2.4 and 2.5). Of this, 10 uA is IBIAS itself, 16 uA the tail, 7 uA the bias branches (plain copies, the p mirror's cascode bias and the VCMI replica) and the rest, 73 uA (ss_hot) to 84 uA (ff_cold), the second stage. The architecture's budget gives an OTA with its bias branches 89 uA at tt and 91 uA at ff_cold and counts IBIAS with the bias generation apart. Counted the same way this OTA needs 100 uA at tt and 106 uA at ff_cold, about 11 uA and 15 uA over its line, because the second stage carries more current for phase 1's margin. Two such OTAs, each with its own 10 uA reference, draw 220 uA at tt and 233 uA at ff_cold, which leaves 67 uA of the 300 uA idd row at ff_cold for the comparator, the clock generator (30 uA in the budget) and the bias that shares IBIAS between the two OTAs.

@@ -50,16 +50,20 @@ proc deck_status {deck kit_root} {
         [expr {[string first $library $output] >= 0}]
 }
 
-# Variants of a deck, from its own table
-proc deck_variants {deck} {
+# Entries of the table NAME of a deck, a line "set NAME = ( ... )"
+proc deck_table {deck name} {
     global root
     set channel [open [file join $root benches char $deck.sp]]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^set variants\s*=\s*\(([^)]*)\)} $text -> variants]} {
-        error "char.test: no variants table in benches/char/$deck.sp"
+    if {![regexp -line "^set $name\\s*=\\s*\\((\[^)\]*)\\)" $text -> entries]} {
+        error "char.test: no $name table in benches/char/$deck.sp"
     }
-    return $variants
+    return $entries
+}
+
+proc deck_variants {deck} {
+    deck_table $deck variants
 }
 
 set logic_variants [deck_variants logic]
@@ -178,6 +182,9 @@ test char-5 {a logic gate that never switches stops the deck before its figures}
 # ============================================================================
 
 set mirror_variants [deck_variants mirror]
+set mirror_references [lmap current [deck_table mirror references] {
+    string map {u e-6} $current
+}]
 
 # Figure NAME.CONDITION.VARIANT of a deck's output, or "" when not printed
 proc mirror_figure {output name condition variant} {
@@ -185,6 +192,14 @@ proc mirror_figure {output name condition variant} {
         return $value
     }
     return ""
+}
+
+# Output ratios of a mirror variant, from its name
+proc mirror_ratios {variant} {
+    if {![regexp {_r([0-9px]+)_f} $variant -> ratios]} {
+        error "char.test: no ratios in $variant"
+    }
+    lmap ratio [split $ratios x] {string map {p .} $ratio}
 }
 
 # A model library under TREE/kit with the corners the mirror deck loads,
@@ -220,41 +235,63 @@ proc mirror_kit {tree} {
 # Stand-ins for the mirror netlists in TREE/build/netlist/sim, one entry for
 # each variant in the deck's order; returns TREE/build/char, where the deck
 # runs. An entry is "missing", for no file, or a dict that may hold:
-#   node levels (IN BIAS XR XOUT1), each {normal mm}, the second taken in
-#     tt_mm only, in place of the normal ones
-#   track OFFSET, which holds XOUT1 at OUT1 plus OFFSET instead
+#   node levels (IN BIAS XR XOUT1 XOUT2), each {normal mm}, the second taken
+#     in tt_mm only, in place of the normal ones
+#   track OFFSETS, which holds XOUT1, XOUT2 at OUT1, OUT2 plus the first,
+#     second offset instead
 #   devices 1, which adds the mirror and cascode devices that the deck reads
-#   copy 1, which makes OUT1 carry the copy described at mirror_copy
-# Every node is held by a source to ground, and without a copy OUT1 has
-# 1 MOhm to the rail. With a copy, IN has a resistor instead, which puts it
-# at its normal level with the full reference current, and the copy scales
-# with that current, so that it is short of its value at every step of the
-# ramp but the last.
+#   copy 1, which makes every output carry the copy described at mirror_copy
+#   outputs N, which draws only the first N outputs of the variant
+# The outputs and their ratios come from the variant name and the reference
+# current from the deck's own table. Every node is held by a source to
+# ground, and without a copy every output has 1 MOhm to the rail. With a
+# copy, IN has a resistor instead, which puts it at its normal level with
+# the full reference current, and the copy scales with that current, so
+# that it is short of its value at every step of the ramp but the last.
 proc mirror_standins {tree entries} {
-    global mirror_variants
+    global mirror_variants mirror_references
     if {[llength $entries] != [llength $mirror_variants]} {
         error "char.test: [llength $entries] stand-in entries for [llength $mirror_variants] variants"
     }
     set folder [file join $tree build netlist sim]
     file mkdir $folder [file join $tree build char]
-    foreach variant $mirror_variants entry $entries {
+    foreach variant $mirror_variants entry $entries reference $mirror_references {
         if {$entry eq "missing"} continue
-        set p [string match mirror_p_* $variant]
-        if {$p} {
-            set levels {IN 0.6 BIAS 0.48 XR 0.96 XOUT1 0.96}
-            lassign {pfet 40 64 16u} type width_r width_out1 copy
-        } else {
-            set levels {IN 0.55 BIAS 0.6 XR 0.1 XOUT1 0.1}
-            lassign {nfet 16 16 10u} type width_r width_out1 copy
+        if {![regexp {^mirror_([np])_w([0-9p]+)_} $variant -> type width_r]} {
+            error "char.test: no type or width in $variant"
         }
-        set lines [list ".subckt $variant IN BIAS OUT1 RAIL"]
+        set width_r [string map {p .} $width_r]
+        set ratios [mirror_ratios $variant]
+        if {[dict exists $entry outputs]} {
+            set ratios [lrange $ratios 0 [dict get $entry outputs]-1]
+        }
+        set outputs {}
+        for {set index 1} {$index <= [llength $ratios]} {incr index} {
+            lappend outputs OUT$index
+        }
+        set p [expr {$type eq "p"}]
+        if {$p} {
+            set levels {IN 0.6 BIAS 0.48 XR 0.96}
+            set x_level 0.96
+        } else {
+            set levels {IN 0.55 BIAS 0.6 XR 0.1}
+            set x_level 0.1
+        }
+        foreach output $outputs {
+            lappend levels X$output $x_level
+        }
+        set tracks [expr {[dict exists $entry track] ? [dict get $entry track] : {}}]
+
+        set lines [list ".subckt $variant IN BIAS $outputs RAIL"]
         dict for {node level} $levels {
             if {$node eq "IN" && [dict exists $entry copy]} {
-                lappend lines [expr {$p ? "rIN IN RAIL 60k" : "rIN IN 0 55k"}]
+                set resistance [format %.6g [expr {[dict get $levels IN] / $reference}]]
+                lappend lines [expr {$p ? "rIN IN RAIL $resistance" : "rIN IN 0 $resistance"}]
                 continue
             }
-            if {$node eq "XOUT1" && [dict exists $entry track]} {
-                lappend lines "bXOUT1 XOUT1 0 v = v(OUT1) + [dict get $entry track]"
+            set index [lsearch $outputs [string range $node 1 end]]
+            if {$index >= 0 && $index < [llength $tracks]} {
+                lappend lines "b$node $node 0 v = v([string range $node 1 end]) + [lindex $tracks $index]"
                 continue
             }
             set level [expr {[dict exists $entry $node] ? [dict get $entry $node] : [list $level $level]}]
@@ -262,21 +299,29 @@ proc mirror_standins {tree entries} {
             lappend lines "v$node $node 0 {$normal + ($mm - $normal) * mc_mm_switch}"
         }
         if {[dict exists $entry devices]} {
-            set device sky130_fd_pr__${type}_01v8_lvt
-            lappend lines \
-                "XMR XR IN RAIL RAIL $device L=2 W=$width_r nf=8" \
-                "XMOUT1 XOUT1 IN RAIL RAIL $device L=2 W=$width_out1 nf=8" \
-                "XCOUT1 XOUT1 BIAS XR RAIL $device L=0.5 W=32 nf=8"
+            set device sky130_fd_pr__${type}fet_01v8_lvt
+            lappend lines "XMR XR IN RAIL RAIL $device L=2 W=$width_r nf=8"
+            foreach output $outputs ratio $ratios {
+                lappend lines \
+                    "XM$output X$output IN RAIL RAIL $device L=2 W=[format %.6g [expr {$ratio * $width_r}]] nf=8" \
+                    "XC$output X$output BIAS XR RAIL $device L=0.5 W=32 nf=8"
+            }
         }
         if {[dict exists $entry copy]} {
             set sign [expr {$p ? "-" : "+"}]
-            set ends [expr {$p ? "RAIL OUT1" : "OUT1 RAIL"}]
             set scale [expr {$p ? "(v(RAIL) - v(IN)) / 0.6" : "v(IN) / 0.55"}]
-            lappend lines \
-                ".param mismatch = {mc_mm_switch * agauss(0, 0.01, 1)}" \
-                "bcopy $ends i = $copy * $scale * (1 + mismatch + [mirror_copy v(OUT1)]) $sign (v(OUT1) - 0.6) / 1000meg"
+            lappend lines ".param mismatch = {mc_mm_switch * agauss(0, 0.01, 1)}"
+            foreach output $outputs ratio $ratios {
+                set ends [expr {$p ? "RAIL $output" : "$output RAIL"}]
+                set copy [format %.6g [expr {$ratio * $reference}]]
+                lassign [expr {$output eq "OUT1" ? {0 1e4} : {0.05 2e4}}] inset scale_r
+                set resistance [format %.6g [expr {$scale_r / $copy}]]
+                lappend lines "bcopy$output $ends i = $copy * $scale * (1 + mismatch + [mirror_copy v($output) $inset]) $sign (v($output) - 0.6) / $resistance"
+            }
         } else {
-            lappend lines "rout OUT1 RAIL 1meg"
+            foreach output $outputs {
+                lappend lines "rout$output $output RAIL 1meg"
+            }
         }
         lappend lines .ends
         set channel [open [file join $folder $variant.spice] w]
@@ -286,15 +331,20 @@ proc mirror_standins {tree entries} {
     return [file join $tree build char]
 }
 
-# Relative change of the copy with its output level. It is 0 from 0.151 V
-# to 0.899 V, 1.05 % from 0.101 V to 0.150 V and from 0.900 V to 0.949 V
-# (negative there), and 0.95 % (negative above) in the next 50 mV outward,
-# which is inside the 1 % of the deck. Further out it is 1.05 % again. The
-# copy has 1000 MOhm besides, which moves it by less than 0.005 % over the
-# range. Both ends of the compliance are thus the sweep steps next to the
-# nearer 1.05 % bands, 0.151 V and 0.899 V.
-proc mirror_copy {level} {
-    return "($level <= 0.0505 ? 0.0105 : $level <= 0.1005 ? 0.0095 : $level <= 0.1505 ? 0.0105 : $level < 0.8995 ? 0 : $level < 0.9495 ? -0.0105 : $level < 0.9995 ? -0.0095 : 0.0105)"
+# Relative change of a copy with its output level. For OUT1 it is 0 from
+# 0.151 V to 0.899 V, 1.05 % from 0.101 V to 0.150 V and from 0.900 V to
+# 0.949 V (negative there), and 0.95 % (negative above) in the next 50 mV
+# outward, which is inside the 1 % of the deck. Further out it is 1.05 %
+# again. The copy has 1e4 / copy ohms besides (1000 MOhm at 10 uA), which
+# moves it by less than 0.01 % over the range. Both ends of the compliance
+# are thus the sweep steps next to the nearer 1.05 % bands, 0.151 V and
+# 0.899 V. OUT2 has its bands moved inward by INSET, 50 mV, and twice that
+# resistance, so that its compliance is 0.201 V to 0.849 V and neither
+# output can be read for the other.
+proc mirror_copy {level {inset 0}} {
+    lassign [lmap edge {0.0505 0.1005 0.1505} {format %.6g [expr {$edge + $inset}]}] low_outer low_middle low_inner
+    lassign [lmap edge {0.8995 0.9495 0.9995} {format %.6g [expr {$edge - $inset}]}] high_inner high_middle high_outer
+    return "($level <= $low_outer ? 0.0105 : $level <= $low_middle ? 0.0095 : $level <= $low_inner ? 0.0105 : $level < $high_inner ? 0 : $level < $high_middle ? -0.0105 : $level < $high_outer ? -0.0095 : 0.0105)"
 }
 
 # Runs the mirror deck on stand-ins for both the kit and the netlists;
@@ -321,61 +371,111 @@ test char-6 {a missing sim netlist stops the mirror deck before any figure} -bod
         list $code $figures \
             [expr {[string first ../netlist/sim/$variant.spice $output] >= 0}]
     }
-} -result {{1 0 1} {1 0 1}}
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1}}
 
 # The rails are 0 V and 1.2 V at tt and tt_mm, and the check allows 1 mV past
-# either. The p mirror sits 0.5 mV past both in every case and passes.
-set mirror_edges {IN {-0.0005 -0.0005} BIAS {1.2005 1.2005} XR {-0.0005 -0.0005} XOUT1 {1.2005 1.2005}}
+# either. The stand-ins sit 0.5 mV past both in every case and pass, the p
+# mirrors with X at the top and the n mirrors with X at the bottom.
+set mirror_edges {IN {-0.0005 -0.0005} BIAS {1.2005 1.2005} XR {-0.0005 -0.0005} XOUT1 {1.2005 1.2005} XOUT2 {1.2005 1.2005}}
+set mirror_flipped {IN {1.2005 1.2005} BIAS {-0.0005 -0.0005} XR {1.2005 1.2005} XOUT1 {-0.0005 -0.0005} XOUT2 {-0.0005 -0.0005}}
 
 test char-7 {a Monte Carlo sample with X 2 mV below VSS stops the mirror deck} -body {
     lassign $mirror_variants p n
-    lassign [mirror_run rail_mm [list $mirror_edges {XR {0.1 -0.002}}]] code figures messages
+    lassign [mirror_run rail_mm [list $mirror_edges {XR {0.1 -0.002}} $mirror_edges $mirror_flipped]] code figures messages
     list $code $figures [expr {$messages eq [list "mirror.sp: $n sample 1 at tt_mm: xr is not between the rails"]}]
 } -result {1 0 1}
 
 test char-8 {IN 2 mV above VDD at tt stops the mirror deck before its figures} -body {
     lassign $mirror_variants p n
-    lassign [mirror_run rail_tt [list $mirror_edges {IN {1.202 0.55}}]] code figures messages
+    lassign [mirror_run rail_tt [list $mirror_edges {IN {1.202 0.55}} $mirror_edges $mirror_flipped]] code figures messages
     list $code $figures [expr {$messages eq [list "mirror.sp: $n at tt: in is not between the rails"]}]
 } -result {1 0 1}
 
-# Both variants 0.5 mV past the rails everywhere pass the check, and the
+# Every variant 0.5 mV past the rails everywhere passes the check, and the
 # deck stops on the missing devices of the first
 test char-9 {nodes within 1 mV of the rails pass the rail check of the mirror deck} -body {
     lassign $mirror_variants p n
-    lassign [mirror_run rail_edge [list $mirror_edges {IN {1.2005 1.2005} BIAS {-0.0005 -0.0005} XR {1.2005 1.2005} XOUT1 {-0.0005 -0.0005}}]] code figures messages
+    lassign [mirror_run rail_edge [list $mirror_edges $mirror_flipped $mirror_edges $mirror_flipped]] code figures messages
     list $code $figures [expr {$messages eq [list "mirror.sp: $p at tt: no device operating point"]}]
 } -result {1 0 1}
 
+# The second output's X node is checked as the first's is
+test char-12 {a Monte Carlo sample with XOUT2 2 mV below VSS stops the mirror deck} -body {
+    lassign $mirror_variants p n p2 n2
+    lassign [mirror_run rail_mm_out2 [list $mirror_edges $mirror_flipped $mirror_edges {XOUT2 {0.1 -0.002}}]] code figures messages
+    list $code $figures [expr {$messages eq [list "mirror.sp: $n2 sample 1 at tt_mm: xout2 is not between the rails"]}]
+} -result {1 0 1}
+
+test char-13 {XOUT2 2 mV above VDD at tt stops the mirror deck before its figures} -body {
+    lassign $mirror_variants p n p2 n2
+    lassign [mirror_run rail_tt_out2 [list $mirror_edges $mirror_flipped {XOUT2 {1.202 0.96}} $mirror_flipped]] code figures messages
+    list $code $figures [expr {$messages eq [list "mirror.sp: $p2 at tt: xout2 is not between the rails"]}]
+} -result {1 0 1}
+
+# ngspice only warns that the deck's instance of the tail mirror has more
+# nodes than its netlist, and the missing X node of OUT2 stops the deck
+test char-14 {a two-output mirror netlisted with one output stops the mirror deck before any figure} -body {
+    lassign $mirror_variants p n p2 n2
+    lassign [mirror_run one_output [list {} {} {outputs 1} {}]] code figures messages output
+    list $code $figures [expr {$messages eq [list "mirror.sp: $p2 sample 1 at tt_mm: xout2 is not between the rails"]}]
+} -result {1 0 1}
+
 # ============================================================================
-# Compliance and output resistance of the mirror deck
+# Compliance, output resistance and spread of the mirror deck
 # ============================================================================
 
-# XOUT1 follows OUT1 0.5 mV high, so it passes the rail check of the sweep
-test char-10 {the mirror deck reads the compliance, ratio and output resistance of a known copy} -body {
-    set copy {devices 1 copy 1 track 0.0005}
-    lassign [mirror_run copy [list $copy $copy]] code figures messages output
-    set values [lmap variant $mirror_variants {
-        lmap name {ratio_out1 low_v_out1 high_v_out1 headroom_v_out1 rout_mohm_out1} {
-            mirror_figure $output $name tt $variant
+# X follows its output 0.5 mV high, so it passes the rail check of the
+# sweep. The copies draw 1 % of mismatch in tt_mm, so 200 copies give a mean
+# within 0.3 % of the drawn ratio and a sigma within 0.2 % of 1 %.
+test char-10 {the mirror deck reads the compliance, ratio, output resistance and spread of known copies} -body {
+    set copy {devices 1 copy 1 track {0.0005 0.0005}}
+    lassign [mirror_run copy [list $copy $copy $copy $copy]] code figures messages output
+    set values {}
+    set spreads {}
+    foreach variant $mirror_variants {
+        set index 0
+        foreach ratio [mirror_ratios $variant] {
+            incr index
+            lappend values [lmap name {ratio low_v high_v headroom_v rout_mohm} {
+                mirror_figure $output ${name}_out$index tt $variant
+            }]
+            set mean [mirror_figure $output mc_ratio_mean_out$index tt $variant]
+            set sigma [mirror_figure $output mc_ratio_sigma_pct_out$index tt $variant]
+            lappend spreads [expr {[string is double -strict $mean] && [string is double -strict $sigma]
+                && abs($mean / $ratio - 1) < 0.003 && abs($sigma - 1) < 0.2}]
         }
-    }]
-    set expected {{1.6 0.151 0.899 0.301 1000} {1 0.151 0.899 0.151 1000}}
+    }
+    set expected {
+        {1.6 0.151 0.899 0.301 625}
+        {1 0.151 0.899 0.151 1000}
+        {1.6 0.151 0.899 0.301 625} {0.2 0.201 0.849 0.351 10000}
+        {0.5 0.151 0.899 0.151 10000} {0.5 0.201 0.849 0.201 20000}
+    }
     set near [lmap row $values want $expected {
         lmap value $row target $want {
             expr {[string is double -strict $value] && abs($value - $target) < 1e-6 * $target}
         }
     }]
-    list $code $messages $near
-} -result {0 {} {{1 1 1 1 1} {1 1 1 1 1}}}
+    list $code $messages $near $spreads
+} -result {0 {} {{1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1}} {1 1 1 1 1 1}}
 
 test char-11 {X 2 mV above VDD in the output sweep stops the mirror deck before the compliance} -body {
     lassign $mirror_variants p n
-    set copy {devices 1 copy 1 track 0.0005}
-    lassign [mirror_run sweep_rail [list {devices 1 copy 1 track 0.002} $copy]] code figures messages output
+    set copy {devices 1 copy 1 track {0.0005 0.0005}}
+    lassign [mirror_run sweep_rail [list {devices 1 copy 1 track 0.002} $copy $copy $copy]] code figures messages output
     list $code [expr {[mirror_figure $output ratio_out1 tt $p] ne ""}] \
         [mirror_figure $output low_v_out1 tt $p] \
-        [expr {$messages eq [list "mirror.sp: $p at tt in the output sweep: xout1 is not between the rails"]}]
+        [expr {$messages eq [list "mirror.sp: $p at tt in the sweep of out1: xout1 is not between the rails"]}]
+} -result {1 1 {} 1}
+
+# The first output's sweep of the tail mirror passes and the second's stops
+test char-15 {XOUT2 2 mV above VDD in the sweep of OUT2 stops the mirror deck before its compliance} -body {
+    lassign $mirror_variants p n p2 n2
+    set copy {devices 1 copy 1 track {0.0005 0.0005}}
+    lassign [mirror_run sweep_rail_out2 [list $copy $copy {devices 1 copy 1 track {0.0005 0.002}} $copy]] code figures messages output
+    list $code [expr {[mirror_figure $output low_v_out1 tt $p2] ne ""}] \
+        [mirror_figure $output low_v_out2 tt $p2] \
+        [expr {$messages eq [list "mirror.sp: $p2 at tt in the sweep of out2: xout2 is not between the rails"]}]
 } -result {1 1 {} 1}
 
 cleanupTests
