@@ -347,6 +347,9 @@ echo out_cm_v = $&out_cm_v
 * T = (Tv Ti - 1) / (Tv + Ti + 2). The differential probes of every network
 * run together, then the common-mode probes. A differential figure sums the
 * two halves with opposite signs, so two units of current are injected.
+* Figure prefixes by network, differential then common mode. The first
+* network's differential figures are the specification's and print bare,
+* so the first entry is never used.
 set prefix = ( spec ph1_ int2_ cm_ cm_ph1_ cm_int2_ )
 foreach common 0 1
   foreach k 1 2 3
@@ -360,7 +363,7 @@ foreach common 0 1
     end
   end
   ac dec $&perdecade $&fstart $&fstop
-    set vrun = $curplot
+  set vrun = $curplot
   foreach k 1 2 3
     if $common = 0
       alter vpp$k acmag = 0
