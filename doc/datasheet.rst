@@ -1496,7 +1496,7 @@ ota_loop was run once outside CI at the crossings of the operating range with ``
 
 Every figure holds at the crossings but the gain at the swing point of ff 85 C 1.14 V, 48.1 dB against the 50 dB of ota_gain_swing, which stands as a listed case in signoff/pending. At 1.14 V a 0.6 V differential output leaves each output device about 0.27 V, and at 85 C the second-stage load at the high output runs at 0.26 V source-drain with 0.135 V of saturation voltage, so its output conductance triples. The DC gain there is 53.2 dB.
 
-The headroom of the first stage is measured by ota_headroom, which holds a copy of the tail mirror on the OTA's own mirror and cascode gate voltages and sweeps its output to find the 1 % point, the highest voltage at which it still gives 99 % of its current at 0.5 V. The table gives its figures (``signoff sim signoff/crossings.toml ota_headroom --corner NAME --schematic`` at the commit of this section). The tail must keep at least 50 mV under its 1 % point everywhere, and the pair's margin is its source-drain voltage less its saturation voltage.
+The headroom of the first stage is measured by ota_headroom, which holds a copy of the tail mirror on the OTA's own mirror and cascode gate voltages and sweeps its output to find the 1 % point, the highest voltage at which it still gives 99 % of its current at 0.5 V. The table gives its figures (``signoff sim signoff/crossings.toml ota_headroom --corner NAME --schematic`` at commit 1be3195). The tail must keep at least 50 mV under its 1 % point everywhere, and the pair's margin is its source-drain voltage less its saturation voltage.
 
 .. list-table::
    :header-rows: 1

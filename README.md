@@ -27,13 +27,15 @@ Five more targets print reports or views.
 
 `bash .ci/run` is what CI runs: it installs what a fresh machine lacks, runs both commands and prints signoff/pending.
 
-Run times were measured with farm-bench on a clean clone of main at 804fb7e, with ../shared beside it, an empty HOME and the runs pinned to two cores of the 8-core build machine, on 2026-12-23. Each figure is the median of three runs, and `bash .ci/run` and `make signoff` each started from `make clean`.
+Run times were measured with farm-bench on a clean clone of main at e65e344, with ../shared beside it, an empty HOME and the runs pinned to two cores of the 8-core build machine, on 2026-12-24. Each figure is the median of three runs, and `bash .ci/run` and `make signoff` each started from `make clean`.
 
 | Run | Wall time |
 |---|---|
-| `bash .ci/run` | 211.8 s |
-| `make test` | 177.5 s |
-| `make signoff` after `make clean` | 35.4 s |
+| `bash .ci/run` | 466.8 s |
+| `make test` | 356.9 s |
+| `make signoff` after `make clean` | 98.1 s |
+
+`make test` doubled against the 177.5 s at 804fb7e, mostly in tests/char.test, whose mirror deck now runs two more variants with their Monte Carlo. The ota_loop bench costs 11.5 s of one core a corner for its three networks (`signoff sim signoff/enamel.toml ota_loop --corner ss_hot -j 1`, median of three at 1be3195), and `signoff run` runs it at three corners.
 
 ## 2. Sign-off
 
