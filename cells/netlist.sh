@@ -95,10 +95,11 @@ log=$work/xschem.log
 # ports in the order of the symbol beside the schematic.
 # undo_type memory: no undo files, safe when several netlists run at once.
 # bespice_listen_port: the kit's rc opens TCP port 2022 otherwise.
-lvs=1
-[ "$mode" != sim ] && [ "$mode" != bench ] || lvs=0
-top=1
-[ "$mode" != bench ] || top=0
+case $mode in
+    lvs|block) lvs=1 top=1 ;;
+    sim)       lvs=0 top=1 ;;
+    bench)     lvs=0 top=0 ;;
+esac
 status=0
 "$XSCHEM" -n -s -q -x -r --rcfile "$XSCHEMRC" \
     --tcl "set lvs_netlist $lvs; set top_is_subckt $top; set spiceprefix 1; set undo_type memory; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$root" \
