@@ -110,6 +110,7 @@ model:
 	tclsh model/tables.tcl
 	tclsh model/codes.tcl
 	tclsh model/run.tcl
+	tclsh model/yield.tcl
 
 clean:
 	rm -rf build

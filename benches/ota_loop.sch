@@ -27,7 +27,7 @@ C {devices/isource.sym} -250 300 0 0 {name=Ib1 value="dc 10u"}
 C {devices/lab_pin.sym} -250 270 3 0 {name=l11 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} -250 330 1 0 {name=l12 sig_type=std_logic lab=0}
 C {blocks/ota/ota.sym} 100 350 0 0 {name=XOTA1}
-C {devices/lab_pin.sym} 0 300 0 0 {name=l13 sig_type=std_logic lab=inp1}
+C {devices/lab_pin.sym} 0 300 0 0 {name=l13 sig_type=std_logic lab=ginp1}
 C {devices/lab_pin.sym} 0 320 0 0 {name=l14 sig_type=std_logic lab=inn1}
 C {devices/lab_pin.sym} 200 300 0 1 {name=l15 sig_type=std_logic lab=outp1}
 C {devices/lab_pin.sym} 200 320 0 1 {name=l16 sig_type=std_logic lab=outn1}
@@ -83,6 +83,9 @@ C {devices/lab_pin.sym} 200 730 1 0 {name=l56 sig_type=std_logic lab=cmy1}
 C {devices/isource.sym} 350 700 0 0 {name=Ipc1 value="dc 0 ac 0"}
 C {devices/lab_pin.sym} 350 670 3 0 {name=l57 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 350 730 1 0 {name=l58 sig_type=std_logic lab=cmc1}
+C {devices/vsource.sym} 500 700 0 0 {name=Vn1 value="dc 0 ac 0"}
+C {devices/lab_pin.sym} 500 670 3 0 {name=l240 sig_type=std_logic lab=ginp1}
+C {devices/lab_pin.sym} 500 730 1 0 {name=l241 sig_type=std_logic lab=inp1}
 C {devices/vsource.sym} -400 1100 0 0 {name=Vswp1 value="dc 0"}
 C {devices/lab_pin.sym} -400 1070 3 0 {name=l59 sig_type=std_logic lab=swp1}
 C {devices/lab_pin.sym} -400 1130 1 0 {name=l60 sig_type=std_logic lab=vcmi1}
@@ -99,10 +102,10 @@ C {devices/lab_pin.sym} 150 1070 3 0 {name=l67 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 150 1130 1 0 {name=l68 sig_type=std_logic lab=swn1}
 C {devices/lab_pin.sym} 110 1080 0 0 {name=l69 sig_type=std_logic lab=xp1}
 C {devices/lab_pin.sym} 110 1120 0 0 {name=l70 sig_type=std_logic lab=xn1}
-C {devices/res.sym} 300 1100 0 0 {name=Rtp1 value="1e12"}
+C {devices/res.sym} 300 1100 0 0 {name=Rtp1 value="1e12 noisy=0"}
 C {devices/lab_pin.sym} 300 1070 3 0 {name=l71 sig_type=std_logic lab=tp1}
 C {devices/lab_pin.sym} 300 1130 1 0 {name=l72 sig_type=std_logic lab=inp1}
-C {devices/res.sym} 450 1100 0 0 {name=Rtn1 value="1e12"}
+C {devices/res.sym} 450 1100 0 0 {name=Rtn1 value="1e12 noisy=0"}
 C {devices/lab_pin.sym} 450 1070 3 0 {name=l73 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 450 1130 1 0 {name=l74 sig_type=std_logic lab=inn1}
 C {devices/bsource.sym} 650 1100 0 0 {name=Btc1 VAR=V FUNC="v(ib1) + (v(xp1) + v(xn1)) / 2 - v(vcm)" m=1}
@@ -497,5 +500,48 @@ foreach held 0.6 0.7
     echo edge_gain_db = $&gain
   end
 end
+
+* ============================================================================
+* Noise of the first network's OTA
+* ============================================================================
+
+* The held-gain runs leave the ties 0.7 V apart: centre them again, so that
+* the noise run sees the network at rest
+alter vswp1 dc = 0
+alter vswn1 dc = 0
+
+* Vn1 sits in series with the OTA input inside the loop, so the input-referred
+* total is the OTA's own. noise leaves its integrated plot current, which
+* takes its number after the AC runs' plots and so is not noise2 here.
+noise v(outp1,outn1) vn1 dec 20 10 20k 1
+
+* Contributions at the output, V rms
+let pair_a    = onoise_total.m.xota1.xpair.xa.msky130_fd_pr__pfet_01v8_lvt
+let pair_b    = onoise_total.m.xota1.xpair.xb.msky130_fd_pr__pfet_01v8_lvt
+let flicker_a = onoise_total.m.xota1.xpair.xa.msky130_fd_pr__pfet_01v8_lvt.1overf
+let flicker_b = onoise_total.m.xota1.xpair.xb.msky130_fd_pr__pfet_01v8_lvt.1overf
+let diode_a   = onoise_total.m.xota1.xdio.xa.msky130_fd_pr__nfet_01v8_lvt
+let diode_b   = onoise_total.m.xota1.xdio.xb.msky130_fd_pr__nfet_01v8_lvt
+let cross_a   = onoise_total.m.xota1.xcross.xa.msky130_fd_pr__nfet_01v8_lvt
+let cross_b   = onoise_total.m.xota1.xcross.xb.msky130_fd_pr__nfet_01v8_lvt
+
+* Groups in power
+let pair_power    = pair_a^2 + pair_b^2
+let flicker_power = flicker_a^2 + flicker_b^2
+let load_power    = diode_a^2 + diode_b^2 + cross_a^2 + cross_b^2
+let rest_power    = onoise_total^2 - pair_power - load_power
+
+* Referred to the input by the closed-loop gain, flat over the band
+let noise_gain            = onoise_total / inoise_total
+let noise_uv              = inoise_total * 1e6
+let noise_pair_uv         = sqrt(pair_power) / noise_gain * 1e6
+let noise_load_uv         = sqrt(load_power) / noise_gain * 1e6
+let noise_rest_uv         = sqrt(rest_power) / noise_gain * 1e6
+let noise_pair_flicker_uv = sqrt(flicker_power) / noise_gain * 1e6
+echo noise_uv = $&noise_uv
+echo noise_pair_uv = $&noise_pair_uv
+echo noise_load_uv = $&noise_load_uv
+echo noise_rest_uv = $&noise_rest_uv
+echo noise_pair_flicker_uv = $&noise_pair_flicker_uv
 .endc
 "}

@@ -2,8 +2,10 @@
 # variants.tcl : every sized primitive of the library
 # ----------------------------------------------------------------------------
 
-# Input sampling switch, CMFB switch, small switch
+# Input sampling switch, Cf1 output-plate reset switch, CMFB switch, small
+# switch
 enamel::variant tgate  {wn 112 wp 112 l 0.35 f 14}
+enamel::variant tgate  {wn 128 wp 128 l 0.35 f 16}
 enamel::variant tgate  {wn 12  wp 12  l 0.35 f 3}
 enamel::variant tgate  {wn 2   wp 2   l 0.35 f 1}
 

@@ -20,6 +20,10 @@ The outline of every cell is the box from the origin to its far corner, a whole 
      - input sampling switch
      - 286.1
      - A B EN ENB VDD VSS
+   * - tgate_wn128_wp128_l0p35_f16
+     - Cf1 output-plate reset switch
+     - 313.6
+     - A B EN ENB VDD VSS
    * - tgate_wn12_wp12_l0p35_f3
      - CMFB switch
      - 75.5
@@ -270,7 +274,7 @@ The difference is the switch's own capacitance on its output side. At tt the DC 
 
 The CMFB moves each refresh capacitor between VCM and CMREF in phase 2 and between the OTA output and CMC in phase 1, through a switch at each plate, and all four nodes sit near mid-rail. At the crossing the CMFB switch peaks at 71.5 kOhm at 0.585 V, and the pair settles there with 14.8 ns. That is 6.3 time constants in 93 ns, and 21 % under the 18.6 ns allowed. The figure covers any level of the four nodes from 0.3 V to 0.9 V, because both plates sit where the resistance peaks and the capacitor has the unit's high capacitance.
 
-While RST is high the OTA's output branches are off, so the output-plate switch alone discharges Cf1 towards VCM. It must do so with a time constant of at most 20 ns at the crossing (section 3 of the design review, finding T5, and architecture section 3.2). The input switch gives 17.9 ns on 2.0 pF at 0.6 V, which is 10 % under the limit. An initial error of 0.6 V falls to 1 mV in ln(600) = 6.40 time constants, so RST must stay high for at least 115 ns at the crossing, less than one clock period at 5.12 MHz. This width is conservative, because the resistance is lower away from mid-rail, where the discharge starts. Note that the kit's ss models carry typical MIM capacitance. With high capacitance Cf1 grows to about 2.33 pF (25 units of 93 fF), and a hand estimate from the figures above adds 8.28 kOhm x 0.33 pF = 2.7 ns, which would put the time constant at about 20.6 ns, 3 % over the limit. With its own capacitance scaled by width, the next size, 128 / 128 um in 16 fingers (7.24 kOhm at 0.6 V), would give about 18.2 ns there. The output-plate reset switch of Cf1 is therefore chosen as 128 / 128 um in 16 fingers, so that the limit holds with high capacitance as well, and with it RST must stay high for about 6.40 x 18.2 ns = 117 ns. It is added to the variants when the integrator is drawn.
+While RST is high the OTA's output branches are off, so the output-plate switch alone discharges Cf1 towards VCM. It must do so with a time constant of at most 20 ns at the crossing (section 3 of the design review, finding T5, and architecture section 3.2). The input switch gives 17.9 ns on 2.0 pF at 0.6 V, which is 10 % under the limit. An initial error of 0.6 V falls to 1 mV in ln(600) = 6.40 time constants, so RST must stay high for at least 115 ns at the crossing, less than one clock period at 5.12 MHz. This width is conservative, because the resistance is lower away from mid-rail, where the discharge starts. Note that the kit's ss models carry typical MIM capacitance. With high capacitance Cf1 grows to about 2.33 pF (25 units of 93 fF), and a hand estimate from the figures above adds 8.28 kOhm x 0.33 pF = 2.7 ns, which would put the time constant at about 20.6 ns, 3 % over the limit. With its own capacitance scaled by width, the next size, 128 / 128 um in 16 fingers (7.24 kOhm at 0.6 V), would give about 18.2 ns there. The output-plate reset switch of Cf1 is therefore chosen as 128 / 128 um in 16 fingers, so that the limit holds with high capacitance as well, and with it RST must stay high for about 6.40 x 18.2 ns = 117 ns. It is the variant tgate_wn128_wp128_l0p35_f16, which ota_settle uses (section 2.12). There the summing-node switches in series with it turned out to set the discharge at the crossing.
 
 The small switch is too slow for the CMFB at the crossing, where it gives 33.6 ns on 100 fF alone. Its 17.1 kOhm at 0.6 V and tt matters for the reset case of section 2 of the design review: any current that an OTA pushes into it during reset appears as a voltage on Cf2.
 
@@ -1592,3 +1596,150 @@ The fault ota_tail_quarter_gain draws the tail mirror's OUT1 device at a quarter
 ~~~~~~~~~~~~~~~~~~
 
 One OTA with its CMFB draws 106 uA to 116 uA at the three corners and up to 121 uA at ss -40 C 1.14 V (sections 2.4 and 2.5). Of this, 10 uA is IBIAS itself, 16 uA the tail, 7 uA the bias branches (plain copies, the p mirror's cascode bias and the VCMI replica) and the rest, 73 uA (ss_hot) to 84 uA (ff_cold), the second stage. The architecture's budget gives an OTA with its bias branches 89 uA at tt and 91 uA at ff_cold and counts IBIAS with the bias generation apart. Counted the same way this OTA needs 100 uA at tt and 106 uA at ff_cold, about 11 uA and 15 uA over its line, because the second stage carries more current for phase 1's margin. Two such OTAs, each with its own 10 uA reference, draw 220 uA at tt and 233 uA at ff_cold, which leaves 67 uA of the 300 uA idd row at ff_cold for the comparator, the clock generator (30 uA in the budget) and the bias that shares IBIAS between the two OTAs.
+
+2.9 Settling
+~~~~~~~~~~~~
+
+ota_settle (benches/ota_settle.sch) runs the first integrator through transmission-gate primitives with bench clocks at 5.12 MHz, phases of 93 ns and 2.33 ns of non-overlap. The input and DAC switches are tgate_wn112_wp112_l0p35_f14, the top-plate switches tgate_wn12_wp12_l0p35_f3 as stand-ins for the single NMOS devices of the plan, and Cu2 of the second integrator's array samples the output in phase 1 through the input switch. Cs1, Cf1 and Cu2 are the extracted arrays. The bench takes the largest step of the loop model, a1 (x - y) = 0.4 x 1.5 reference units, or 0.36 V differential, down and then back up (x = 0.5 with y = -1, then x = -0.5 with y = +1). Every phase of the settling run is four times as long, so each phase 2 reaches its final value. The error at the end of a normal phase is read against that value in the same run. The slew rate is taken from 20 % to 80 % of the step, because the switched plates first kick the output the other way. The settling times are the last instants at which the output is outside 0.1 % and 0.01 % of the step, and the time constant is the time between the 1 % and 0.1 % instants over ln 10. The table gives the figures of ``make signoff`` on the working tree of the commit that adds this section, just before it was committed (build/signoff/enamel/spec/ota_settle/CORNER/run.log).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - input pair gm at the operating point, uS
+     - 114.2
+     - 108.0
+     - 125.7
+   * - step, down / up, V
+     - -0.356 / 0.362
+     - -0.360 / 0.358
+     - -0.356 / 0.362
+   * - slew rate 20 % to 80 %, down / up, V/us differential
+     - 8.01 / 8.07
+     - 6.86 / 6.81
+     - 9.33 / 9.42
+   * - settling to 0.1 %, down / up, ns
+     - 111.9 / 85.4
+     - 105.9 / 108.5
+     - 95.6 / 69.2
+   * - settling to 0.01 %, down / up, ns
+     - 243.4 / 252.5
+     - 171.6 / 145.2
+     - 264.5 / 268.5
+   * - time constant, 1 % to 0.1 %, down / up, ns
+     - 16.9 / 5.1
+     - 7.2 / 8.0
+     - 15.7 / 3.8
+   * - error at the end of a 93 ns phase 2, down / up, uV
+     - -430 / 170
+     - 2392 / -2639
+     - -407 / 53
+   * - error at the end of a 93 ns phase 2, down / up, % of the step
+     - 0.121 / 0.047
+     - -0.665 / -0.737
+     - 0.115 / 0.015
+
+At tt and ff_cold the output has passed its final value by 0.01 % to 0.12 % of the step at the end of the phase, and the downward step returns inside 0.1 % only after 112 ns (tt) and 96 ns (ff_cold). At ss_hot with high capacitance it is 0.66 % to 0.74 % of the step short at the end of the phase and reaches 0.1 % only after 106 ns to 108 ns, so review finding U5 holds and stands in signoff/pending (plan:case:settle_ss_hot). The plan meets it by second-stage current, not by a smaller Cc. Settling to 0.01 % takes 145 ns to 269 ns at every corner, which points to a slow component beside the main pole that this bench does not separate.
+
+The slew rate is far under the tail current over the Miller capacitance (16 uA / 1.46 pF, 11 V/us a side at tt), because the step of 0.18 V a side is mostly settled linearly and the 20 % to 80 % slope reads the loop's time constant as much as its current limit. A Miller OTA settles with a time constant of about Cc / (beta gm1), 1.46 pF / (0.584 x 114 uS) = 21.9 ns at tt, where Eq. 5 of the comparison paper (section 3.1) assumes one pole of Cs1 / gm, 7.0 ns with the pair's gm. Read as one pole, the OTA's gm is therefore beta gm1 Cs1 / Cc. The sizing script prints Eq. 5 for both readings at ss_hot (sizing report section 3). With the pair's gm of 108 uS and the 16 uA tail the settling term is 128.8 dB, and with the Miller reading (30.7 uS, 4.5 uA) it is 46.9 dB, far under the 70 dB row. Eq. 5 takes the settling error as noise uncorrelated with the signal. The linear share of the error measured here is a fixed fraction of each step, which acts as a small change of a1 rather than as noise, so the transient, not Eq. 5, is the figure that sdm_fft must confirm.
+
+2.10 Noise
+~~~~~~~~~~
+
+ota_loop runs .noise of its first network, the first integrator in phase 2, with a 0 V source in series with the OTA's INP input, so that the input-referred total is the OTA's own. The summing-node ties are noiseless in the bench (noisy=0). The noise is integrated from 10 Hz to 20 kHz with flicker noise included. At frequencies far under the clock an OTA input voltage enters the integrator as an input voltage of the modulator, as an offset does, so the figures are also referred to the modulator input. Each group's share is read from the integrated contributions of its devices, referred to the input by the ratio of the output and input totals. The table gives the figures of the same sign-off run (build/signoff/enamel/spec/ota_loop/CORNER/run.log).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Figure (uV rms, 10 Hz to 20 kHz)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - total, referred to the OTA input
+     - 11.10
+     - 11.82
+     - 9.81
+   * - input pair
+     - 6.79
+     - 7.04
+     - 6.22
+   * - input pair, flicker part
+     - 6.51
+     - 6.67
+     - 6.02
+   * - first-stage loads, diode-connected and cross-coupled
+     - 8.77
+     - 9.48
+     - 7.57
+   * - the rest
+     - 0.50
+     - 0.56
+     - 0.46
+
+The first-stage loads carry more noise than the input pair, as review finding T4 expected. Most of the pair's noise is flicker noise (6.51 uV of 6.79 uV at tt). The pair's flicker part at ss_hot, 6.67 uV, compares with the 7.20 uV of the pair alone in section 1.2 (5.09 uV a device times sqrt 2); the difference is the operating point, because the pair runs in its own network with its drain at the first-stage output and its body on the tail, where the deck of section 1.2 holds one device at fixed voltages. The total at ss_hot, 11.82 uV, replaces the first estimate of 10.1 uV in the sizing budget (sizing report section 2).
+
+2.11 Offset and code yield
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ota_offset (benches/ota_offset.sch) holds the OTA in unity differential feedback at DC, with CMC at the level that the CMFB's refresh holds, and reads the input offset from the output difference. The own row ota_offset takes 40 mismatch samples at tt and limits 3 sigma to 10 mV, the offset that the reset rows of ota_settle apply. The same deck adds 5 mV in series with INP and reads the change, 4.991 to 4.995 mV, which checks the sense and the scale of the reading. The same sign-off run gives a mean of -0.59 mV, a sigma of 3.11 mV and 3 sigma of 8.73 (mean plus 3 sigma, the row's figure; -9.92 mV at the other end) mV.
+
+The kit's mismatch model draws a threshold shift of A / sqrt(W L) for each device (A = 10.89 mV um for pfet_01v8_lvt and 5.456 mV um for nfet_01v8_lvt), and no other live term for these devices. A Pelgrom estimate from the sizes gives 2.66 mV for the 48/0.7 pair, 1.93 mV for the 8/2 diode loads and 1.98 mV for the 7.6/2 cross-coupled loads, each pair being sqrt 2 times one device. Referred to the input by gm_load / gm_pair (67 uS and 64 uS against 124 uS at tt), the loads add 1.04 mV and 1.02 mV, and the sum in power is 3.03 mV against the 3.11 mV of the 40 samples at tt (a sampled run of the same bench outside the sign-off run). A sigma from 40 samples is known to about 22 %.
+
+The loop model predicts the code yield from these sigmas (``tclsh model/yield.tcl --sigma-ota1 3.11 --sigma-ota2 3.11 --sigma-comp 1.40``, 10,000 dies from a fixed seed). It applies each OTA's offset as a charge every clock and as a step when the OTA comes out of reset, so that an OTA 2 offset reaches the comparator as (1 + 0.9 k) times itself after k clocks. Each offset alone breaks a code at 11.43 mV (OTA 1), 5.26 mV (OTA 2) and 10.00 mV (comparator, the narrowest decision of the code table), as review finding T3 found. With the measured sigmas of both OTAs and the comparator pair's 1.40 mV of section 1.3, 88.3 % of dies give every code right, 91.1 % with the OTA 2 offset alone, so OTA 2 sets the yield. The binding dc_codes row is nominal and does not depend on this figure. The measured yield needs sdm_codes and stands in signoff/pending (plan:run:code_yield).
+
+2.12 Reset
+~~~~~~~~~~
+
+ota_settle also resets the first integrator for one clock from a held differential state of 0.54 V, the largest state of the first integrator, with the OTA offset at -10 mV, 0 and +10 mV in series with INP. RST ties the output plates of Cf1 to VCM through the chosen output-plate switch tgate_wn128_wp128_l0p35_f16, and the summing-node plates to VCMI and to each other through tgate_wn12_wp12_l0p35_f3, while the OTA's output branches are off. The residual is the differential voltage across Cf1 at the end of the first phase 1 after RST falls, before the first integration. The table gives it with the voltage left at the end of the reset and the least reset width, the last time in the reset at which more than 1 mV was left (same runs as section 2.9, and ``signoff sim signoff/crossings.toml ota_settle --corner ss_cold_low`` on the same working tree for the crossing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold_low
+   * - residual, offset -10 mV, mV (ota_reset_neg)
+     - -1.76
+     - 0.13
+     - -2.46
+     - 20.55
+   * - residual, no offset, mV
+     - -0.97
+     - 1.44
+     - 0.62
+     - 53.88
+   * - residual, offset +10 mV, mV (ota_reset_pos)
+     - 1.24
+     - 1.97
+     - 1.10
+     - 70.35
+   * - left at the end of the reset, offset -10 / 0 / +10 mV, mV
+     - -0.29 / -0.30 / -0.39
+     - 0.18 / 0.44 / 0.44
+     - -0.33 / -0.33 / -0.40
+     - 7.46 / 6.83 / 6.71
+   * - least width, offset -10 / 0 / +10 mV, ns
+     - 100 / 100 / 100
+     - 2 / 99 / 99
+     - 100 / 100 / 192
+     - 194 / 194 / 194
+   * - VCMI peak while RST is high, V
+     - 0.639
+     - 0.374
+     - 0.644
+     - 0.512
+   * - lowest output common mode in the first phase 1, V
+     - 0.542
+     - 0.531
+     - 0.545
+     - 0.554
+
+The rows ota_reset_neg and ota_reset_pos fail at some corners and at the crossing, and stand in signoff/pending with their figures. Three causes were seen in the waveforms of scratch runs of the same bench. First, VCMI is the replica node of the OTA with 1 uA of sink current, and the reset switches dump the common-mode charge of Cf1 into it, so it rises to 0.64 V at tt while RST is high. The pair's source then rises with it and the tail loses its headroom. Second, when RST falls the header of the second-stage loads turns on, their common source jumps by about 0.34 V and couples into CMC through the loads' gate capacitance, so the output common mode falls (to 0.542 V at tt within the first phase 1) and the CMFB needs many clocks to bring it back. Both move common-mode charge, which the unequal parasitics of the P and N halves of the arrays turn into a differential residual. Third, at the crossing the 12/12 summing-node switches are too weak to discharge Cf1 in one clock, and 6.7 mV to 7.5 mV is left at the end of the reset. The offset itself adds about Cpar / Cf1 times its value, 1 mV at 10 mV, because the summing nodes move to the offset once the OTA comes on. A stiffer VCMI, a release of CMC after the header and a stronger summing-node switch are needed, and no least RST width can be stated until they exist.

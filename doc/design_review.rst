@@ -78,8 +78,8 @@ The plan of the modulator was reviewed once before any design work, in three pas
      - Eq. 5 with gm = 62 uS (pfet lvt at 4 uA, ss_hot), Cs1 = 1 pF and an 8 uA slew current gives 57 dB.
      - margin on sndr
      - OTA 1 tail of 16 uA (gm about 88 uS). The gm of the OTA input pair ccpair_p_w48_l0p35_f8_abba at 8 uA and ss_hot is given in datasheet section 1.2.
-     - the sizing script prints Eq. 5 with gm and slew current as inputs (sizing report section 3), first estimates until ota_settle gives its own
-     - Eq. 5 covered by make sizing, ota_settle open
+     - the sizing script prints Eq. 5 with gm and slew current as inputs (sizing report section 3), with rows for the pair's gm from ota_settle and for the Miller OTA read as one pole
+     - covered: with the pair's 108 uS at ss_hot Eq. 5 gives 128.8 dB, with the Miller reading 46.9 dB, and the transient of ota_settle leaves 0.66 % to 0.74 % of the step at ss_hot (datasheet section 2.9), which U5 keeps open
    * - R10
      - Quantisation noise was overstated
      - The loop model gives 84.9 dB in band at -6 dBFS (82.9 dB at N = 4096), not 88 dB.
@@ -119,7 +119,7 @@ A second reading of the plan and the specification found the four cases below. E
    * - S1
      - Reset leaves an offset-dependent charge on the integrators
      - During RST the OTA runs open loop against the reset switches. With 1 mV of offset, a first-stage gain near 30 and gm2 = 300 uS, each output drives 1 mV x 30 x 300 uS / 2 = 4.5 uA into its switch, so even 1 kOhm leaves 9 mV on Cf2 against a 10 mV narrowest decision. dc_codes runs without mismatch and would not see it. The small switch tgate_wn2_wp2_l0p35_f1 at 0.6 V and tt (datasheet section 1.1) would leave about 77 mV.
-     - Both OTA output branches are off while RST is high, so that only VCM sets the output plates. sdm_codes runs on the schematic with OTA mismatch before the layout starts.
+     - Both OTA output branches are off while RST is high, so that only VCM sets the output plates. sdm_codes runs on the schematic with OTA mismatch before the layout starts. ota_settle now applies the 3-sigma offset and misses 1 mV at some corners for causes of its own (datasheet section 2.12).
      - plan:case:reset_offset
    * - S2
      - The SNDR bench can leave the third harmonic out of band
@@ -134,7 +134,7 @@ A second reading of the plan and the specification found the four cases below. E
    * - S4
      - No budget or bench holds OTA flicker noise
      - The band reaches down to DC and OTA 1 has no chopping, yet sdm_fft injects only kT/C. 80 uV of input-referred flicker noise would leave about 68 dB while the bench reads near 79 dB. The sizing script now holds a flicker term, 10.1 uV for the input pair alone, and with 80 uV it finds no Cs1 better than 68.2 dB (sizing report section 2).
-     - .noise of the OTA in its integrating network, flicker included, integrated to 20 kHz at three corners, with that power added to the sdm_fft noise source
+     - .noise of the OTA in its integrating network, flicker included, integrated to 20 kHz at three corners, with that power added to the sdm_fft noise source. ota_loop runs it (datasheet section 2.10), and sdm_fft waits.
      - plan:case:ota_flicker
 
 3. Findings of the review of the plan's changes
@@ -168,19 +168,19 @@ The plan was changed for the four cases above, for the load cases of the OTA and
      - OTA offset breaks the code test on mismatched dies
      - An offset of OTA 2 reaches the comparator as (1 + 0.9k) times itself after k clocks. A charge model breaks a code at 5.3 mV of OTA 2 offset, 11.4 mV of OTA 1 offset or 10 mV of comparator offset, so a pfet pair sigma of 3.1 mV to 3.8 mV loses about one die in five.
      - the code-yield run over 40 mismatch samples outside CI, and the loop model's prediction from the measured sigmas, both printed in the datasheet
-     - open
-     - plan:case:yield_prediction
+     - prediction covered: 88.3 % of dies with every code right from an OTA sigma of 3.11 mV and a comparator sigma of 1.40 mV, and the breaking offsets of the finding reproduced (datasheet section 2.11); the measured yield waits for sdm_codes
+     - plan:run:code_yield
    * - T4
      - The flicker budget leaves out the first-stage NMOS loads
      - An nfet_01v8_lvt load at 8 uA adds 14 uV (8/2 um) to 26 uV (4/1 um) in band, referred to the input, which takes the budget from 78.5 dB to between 77.3 dB and 75.3 dB.
      - the OTA noise run at three corners, split into pair, loads and the rest, with its total in the sizing budget
-     - open
-     - plan:case:load_flicker
+     - covered: the loads carry about as much as the pair (datasheet section 2.10)
+     - none
    * - T5
      - A small reset switch cannot discharge Cf in time while the OTA outputs are off
      - The small switch tgate_wn2_wp2_l0p35_f1, at its resistance at ss, -40 C and 1.14 V (datasheet section 1.1), discharges 2.0 pF with a time constant of 0.82 us, 26 clocks to reach 1 mV, so a RST of two clocks leaves 0.30 V on Cf1.
      - the OTA reset bench at three corners and the crossing, the least RST width in the datasheet, and sdm_codes at the crossing
-     - open
+     - open: the output-plate switch is drawn and in ota_settle, but at the crossing the summing-node switches leave 6.7 mV to 7.5 mV after one clock of reset (datasheet section 2.12)
      - plan:case:reset_switch
 
 4. Sizing of the first primitives
@@ -191,7 +191,7 @@ The first variants were sized with R3, R9 and R12 in mind, from the characterisa
 5. Findings of the project's own runs
 -------------------------------------
 
-The runs of this project found the case below, which no review had named. It is recorded here and stands in signoff/pending until the bench that it concerns is built.
+The runs of this project found the cases below, which no review had named. Each is recorded here and stands in signoff/pending until the part that it concerns is mended or built.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,13 @@ The runs of this project found the case below, which no review had named. It is 
      - The quantisation error of a bitstream does not repeat in N clocks, so the step between the two ends of the record puts a flat floor into every bin. The loop model's bitstream read 39.70 dB instead of up to 81.60 dB at N = 2048, depending only on where the record starts (model report section 5).
      - sdm_fft reads its record with a window that suppresses the step (Hann in benches/fft.py), with N large enough to keep the tone, its second and third harmonics and some noise bins apart in band.
      - own:case:fft_window
+   * - F2
+     - VCMI is too weak for the switches that return to it
+     - VCMI is the replica node of the OTA with 1 uA of sink current. In ota_settle the reset switches dump the common-mode charge of Cf1 into it, and it rises to 0.64 V at tt, which takes the tail's headroom (datasheet section 2.12).
+     - VCMI is buffered or decoupled so that the top-plate and reset switches cannot move it by more than a few millivolts.
+     - own:case:vcmi_weak
+   * - F3
+     - The release of the reset kicks the common-mode control
+     - When RST falls the header of the second-stage loads turns on and their common source jumps by about 0.34 V, which couples into CMC through the loads' gate capacitance, and the output common mode falls until the CMFB's refresh brings it back (datasheet section 2.12).
+     - CMC is held at its refresh level until the header has turned on, or the output branches are turned off in a way that leaves the loads' source still.
+     - own:case:release_cm

@@ -41,7 +41,7 @@ The sampling rate of 5.12 MHz and the 20 kHz band fix M = 128. At that ratio the
      - 0.16
      - extra DAC branch
 
-The 8 dB margin is left for distortion, parasitic capacitance, OTA noise beyond the input pair and the spread of a 2048-point FFT. A margin of 9 dB cannot be met at M = 128 with these inputs, since the best Cs1 (0.96 pF) reaches 78.8 dB. The least octave of M at which the picked Cs1 meets the target is 128 itself.
+The 8 dB margin is left for distortion, parasitic capacitance, settling and the spread of the FFT. A margin of 9 dB cannot be met at M = 128 with these inputs, since the best Cs1 (0.96 pF) reaches 78.6 dB. The least octave of M at which the picked Cs1 meets the target is 128 itself.
 
 2. Noise budget
 ---------------
@@ -64,10 +64,10 @@ The budget at the chosen values is given below as noise referred to the input, a
      - Eq. 4, doubled
      - 19.65
      - 80.7
-   * - OTA 1 flicker, input pair only
-     - datasheet section 1.2, input
-     - 10.10
-     - 86.4
+   * - OTA 1 noise, flicker included
+     - .noise of ota_loop at ss_hot, input
+     - 11.80
+     - 85.1
    * - second integrator
      - kT/C, first-order shaped
      - 0.93
@@ -82,12 +82,12 @@ The budget at the chosen values is given below as noise referred to the input, a
      - 120.8
    * - total
      -
-     - 25.1
-     - 78.5
+     - 25.8
+     - 78.3
 
 The single-ended equations are extended to the fully differential circuit as follows. Each half is the paper's circuit with half the differential swing. Errors that are equal and opposite in the two halves add in amplitude, so the settling term of one half, evaluated with a swing of 0.6 V peak to peak, is multiplied by 4. The kT/C noise of the two halves is uncorrelated and adds in power, so Eq. 4 is doubled. Quantisation and jitter are taken on the differential swing of 1.2 V peak to peak. Eq. 4 is used in its short form 4 kT / (M Cs), which holds the OTA's thermal noise.
 
-The quantisation term is the loop model's figure at -6 dBFS and M = 128 (85.1 dB with a Hann window over 65,536 clocks, model report section 5), scaled with M as Eq. 3 (15 dB an octave) for other ratios. The flicker term is the input pair alone, integrated from 10 Hz to 20 kHz at ss_hot. The paper neglects 1/f noise (section 3.1), but this band reaches down to DC and OTA 1 has no chopping, so the term is kept. The OTA's own noise run replaces it once the OTA exists. With 80 uV rms of flicker noise, the figure of design review case S4, ``tclsh sizing/sizing.tcl --flicker 80e-6`` finds no Cs1 that reaches the target, and the best is 68.2 dB at 0.96 pF, under the binding row.
+The quantisation term is the loop model's figure at -6 dBFS and M = 128 (85.1 dB with a Hann window over 65,536 clocks, model report section 5), scaled with M as Eq. 3 (15 dB an octave) for other ratios. The OTA term is the input-referred noise of OTA 1 in the first integrator's phase-2 network, integrated from 10 Hz to 20 kHz at ss_hot with flicker noise included (datasheet section 2.10). It replaces the first estimate of 10.1 uV for the input pair alone, and it costs 0.2 dB of the total. The paper neglects 1/f noise (section 3.1), but this band reaches down to DC and OTA 1 has no chopping, so the term is kept. With 80 uV rms of flicker noise, the figure of design review case S4, ``tclsh sizing/sizing.tcl --flicker 80e-6`` finds no Cs1 that reaches the target, and the best is 68.2 dB at 0.96 pF, under the binding row.
 
 A charge into the second integrator is first-order shaped on its way to the output, so its white kT/C noise keeps a share of pi^2 / (3 M^3) in band. Cx2 and Cd2 enter with the weight of the input, and Cu2, which samples u1 in volts, with a weight of 1 / a1.
 
@@ -115,7 +115,7 @@ The settling term is kept at least 10 dB under the noise that the target allows,
 
 Eq. 5 takes a whole clock period with a time constant of Cs / gm, so gm / (2 pi Cs1) is the rate it assumes. K_int of Eq. 5 is least at I_SR = Vh a1 gm / (1 + a1), where Vh = 0.6 V is the peak-to-peak swing of one half, that is at 15.1 uA for 88 uS, and grows again above it. A faster slew cannot slow the settling, so the printed K_int only holds below that current, and the script searches for the least slew current only up to it.
 
-Review finding R9 asked for Eq. 5 at given OTA figures. The table below gives it at Cs1 = 0.8 pF for the failing case of the finding and for the first estimate of OTA 1.
+Review finding R9 asked for Eq. 5 at given OTA figures. The table below gives it at Cs1 = 0.8 pF for the failing case of the finding, for the first estimate of OTA 1, for the gm of the input pair at ss_hot from ota_settle with the 16 uA tail, and for the Miller OTA read as one pole (datasheet section 2.9). A Miller OTA settles with a time constant of about Cc / (beta gm1), so its gm in Eq. 5, whose time constant is Cs1 / gm, is beta gm1 Cs1 / Cc, 0.597 x 108 uS x 0.8 pF / 1.68 pF = 30.7 uS with the Miller array at high capacitance, and its slew current scales alike to 4.5 uA.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +130,14 @@ Review finding R9 asked for Eq. 5 at given OTA figures. The table below gives it
    * - 88
      - 16
      - 107.7
+   * - 108.0 (pair gm)
+     - 16 (tail)
+     - 128.8
+   * - 30.7 (Miller, one pole)
+     - 4.5
+     - 46.9
 
-The finding gave 57 dB and 83 dB for these two cases at Cs1 = 1 pF without showing how Eq. 5 was read for the differential circuit. ``make sizing`` prints both cases at 1 pF as well. There the script's reading, per half and times 4, gives 66.6 dB and 89.0 dB, and Eq. 5 taken once with the whole differential swing gives 61.1 dB and 86.9 dB. Every reading agrees with the finding that 62 uS and 8 uA fall short and that 88 uS and 16 uA clear the target. The input pair of datasheet section 1.2 gives 126 uS per device at 8 uA and ss_hot, so the tail can stay at 16 uA with gm to spare. The ota_settle bench replaces these inputs once it exists.
+The finding gave 57 dB and 83 dB for these two cases at Cs1 = 1 pF without showing how Eq. 5 was read for the differential circuit. ``make sizing`` prints both cases at 1 pF as well. There the script's reading, per half and times 4, gives 66.6 dB and 89.0 dB, and Eq. 5 taken once with the whole differential swing gives 61.1 dB and 86.9 dB. Every reading agrees with the finding that 62 uS and 8 uA fall short and that 88 uS and 16 uA clear the target. Read with the pair's own gm, Eq. 5 leaves the settling term 50 dB under every other term, and read as one pole of the Miller OTA it falls 23 dB under the binding row. The transient of ota_settle lies between the two. At ss_hot the integrator is 0.66 % to 0.74 % short of its step at the end of phase 2 (datasheet section 2.9), which is a gain error for the linear share of the settling and noise only for the rest. The budget keeps 88 uS and 16 uA until sdm_fft measures the settling in the loop, and the open case stands in signoff/pending (plan:case:settle_ss_hot).
 
 4. Integrator swing
 -------------------

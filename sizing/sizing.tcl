@@ -25,7 +25,9 @@ set paper {
 }
 
 # Design inputs. Peaks and quantisation SNR come from the loop model (make
-# model), gm, slew current and flicker noise are first estimates until the
+# model), the OTA noise from ota_loop's .noise run at ss_hot, the pair's gm
+# from ota_settle at ss_hot, Cc and beta from the extracted Miller array and
+# ota_loop at ss_hot; gm and slew current of the budget are first estimates until the
 # OTA benches give their own.
 set defaults {
     limits       signoff/enamel.limits.toml
@@ -38,10 +40,14 @@ set defaults {
     jitter       50e-12
     quant-snr    85.1
     quant-m      128
-    flicker      10.1e-6
+    flicker      11.8e-6
     gm           88e-6
     isr          16e-6
     gm-over-id   15.8
+    pair-gm      108e-6
+    tail         16e-6
+    cc           1.68e-12
+    beta         0.597
     a1           0.4
     g            0.2
     u1-peak      2.24
@@ -72,6 +78,9 @@ set ranges {
     gm           1e-7     0.1      S
     isr          1e-9     0.1      A
     gm-over-id   1        40       /V
+    pair-gm      1e-7     0.1      S
+    tail         1e-9     0.1      A
+    cc           1e-15    100e-12  F
     u1-peak      0        100      {}
     u2-peak      0        100      {}
     unit         1e-15    10e-12   F
@@ -126,14 +135,14 @@ proc parse {arguments} {
     }]
 
     # Checks on every design input
-    foreach name {vrefp vrefn vcm f0 fs jitter quant-m flicker gm isr gm-over-id
+    foreach name {vrefp vrefn vcm f0 fs jitter quant-m flicker gm isr gm-over-id pair-gm tail cc
                   u1-peak u2-peak unit unit-area cs-max window-high} {
         dict set options $name [budget::positive $name [dict get $options $name]]
     }
     foreach name {quant-snr window-low margin} {
         dict set options $name [budget::number $name [dict get $options $name]]
     }
-    foreach name {a1 g} {
+    foreach name {a1 g beta} {
         dict set options $name [budget::fraction $name [dict get $options $name]]
     }
     dict set options kelvin [budget::kelvin [dict get $options temperature]]
@@ -446,7 +455,7 @@ proc design_run {options} {
     set signal [expr {pow($vref / 2.0, 2) / 2.0}]
     foreach {name label} {quantisation "quantisation, loop model" ktc "kT/C, Eq. 4 doubled"
                           second "second integrator" jitter "jitter, Eq. 6"
-                          settling "settling, Eq. 5 per half, times 4" flicker "OTA 1 flicker, input pair only"} {
+                          settling "settling, Eq. 5 per half, times 4" flicker "OTA 1 noise in band, flicker included"} {
         line "%-44s %.2f uV rms" $label [expr {sqrt($signal * pow(10, -[dict get $terms $name] / 10.0)) / 1e-6}]
     }
 
@@ -489,10 +498,15 @@ proc design_run {options} {
     # Review finding R9, the settling term at given OTA figures
     budget::rule "Run 2: Eq. 5 at given OTA 1 figures (review finding R9)"
     line "%10s %10s %12s" "gm (uS)" "I_SR (uA)" "SNR (dB)"
-    foreach {gm_case isr_case} [list 62e-6 8e-6 $gm $isr] {
+    set miller_gm [expr {$beta * ${pair-gm} * $cs / $cc}]
+    set miller_isr [expr {$tail * $miller_gm / ${pair-gm}}]
+    foreach {gm_case isr_case} [list 62e-6 8e-6 $gm $isr ${pair-gm} $tail $miller_gm $miller_isr] {
         line "%10.1f %10.1f %12.1f" [expr {$gm_case / 1e-6}] [expr {$isr_case / 1e-6}] \
             [settling_snr $options $m $cs $gm_case $isr_case]
     }
+    line %s "The rows are the failing case of the finding, the first estimate, the input pair's gm with the tail\
+current, and the Miller OTA read as one pole of time constant Cs1 / gm, whose gm is beta gm1 Cs1 / Cc\
+with the slew current scaled alike."
 
     # The same cases at the finding's own Cs1, read per half and once
     set finding_cs 1e-12

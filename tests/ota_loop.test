@@ -69,9 +69,27 @@ proc deck_run {folder deck name lines} {
     list $code $output
 }
 
+# Writes DECK to PATH without its noise section, from the rule above its
+# title to .endc
+proc without_noise {deck path} {
+    set channel [open $deck]
+    set lines [split [read $channel] \n]
+    close $channel
+    set title [lsearch -exact $lines "* Noise of the first network's OTA"]
+    set end [lsearch -exact $lines .endc]
+    if {$title < 1 || $end < $title} {error "ota_loop.test: no noise section in $deck"}
+    set channel [open $path w]
+    puts -nonewline $channel [join [lreplace $lines [expr {$title - 1}] [expr {$end - 1}]] \n]
+    close $channel
+}
+
+# The noise groups name devices of the real OTA, which the stand-ins lack,
+# so their runs leave the noise section out
 proc bench_run {folder lines} {
     global bench
-    deck_run $folder $bench ota_loop $lines
+    set deck [file join $folder ota_loop_no_noise.sp]
+    without_noise $bench $deck
+    deck_run $folder $deck ota_loop $lines
 }
 
 # Printed figures, name -> value; a figure printed empty or not as a
@@ -321,6 +339,19 @@ test ota_loop-19 {a cell one port short stops the bench before any figure} -body
     lassign [bench_run $folder [cell_lines short_ports]] code output
     list $code [dict size [figures $output]]
 } -result {1 0}
+
+# ============================================================================
+# Noise section
+# ============================================================================
+
+# A missing contribution must stop its group with an ngspice error, which
+# voids a sign-off run, and never print a default. The stand-ins still give
+# an input-referred total.
+test ota_loop-20 {on stand-ins the noise groups fail loudly and only the total prints} -body {
+    lassign [deck_run $folder $bench ota_loop [cell_lines]] code output
+    list [regexp -line {^Error: RHS "onoise_total\.m\.xota1\.xpair\.xa\.\S+" invalid$} $output] \
+        [lsearch -all -inline -glob [dict keys [figures $output]] noise_*]
+} -result {1 noise_uv}
 
 removeDirectory ota_loop_tree
 removeDirectory ota_loop

@@ -297,7 +297,7 @@ test sizing-10 {K_int least at 0.6 V x 0.4 x 88 uS / 1.4} -body {
 } -result {15.1 uA}
 
 test sizing-11 {least I_SR where the R9 table clears 88 dB at 10 uA} -body {
-    set output [sizing --design --gm 70e-6 --isr 10e-6]
+    set output [sizing --design --gm 70e-6 --isr 10e-6 --flicker 10.1e-6]
     list [figure $output "least I_SR at gm = 70 uS"] \
         [lindex [regexp -inline -line {^\s+70\.0\s+10\.0\s+(\S+)$} $output] 1]
 } -result {{8.39 uA} 88.5}
@@ -387,7 +387,7 @@ test sizing-23 {window-low under 0 fails} -body {
 } -result {1 {sizing: window-low: -0.01 V must be at least 0}}
 
 test sizing-24 {no Cs1 up to 0.5 pF meets the target} -body {
-    sizing_status --design --cs-max 0.5e-12
+    sizing_status --design --cs-max 0.5e-12 --flicker 10.1e-6
 } -result {1 {sizing: no Cs1 up to 0.50 pF reaches 78.0 dB at M = 128; the best is 77.06 dB at 0.480 pF}}
 
 test sizing-25 {an fs that is no whole multiple of 2 f0 fails} -body {
@@ -509,7 +509,7 @@ test sizing-36 {the stretch row with margin asks for 80 + 8 dB} -body {
 
 # 81 dB with a 1 dB margin, where 79 dB would take a smaller Cs1
 test sizing-37 {a 1 dB margin puts the stretch row at 81 dB} -body {
-    set output [sizing --design --margin 1]
+    set output [sizing --design --margin 1 --flicker 10.1e-6]
     list [figure $output "stretch with margin"] [figure $output "stretch without margin"]
 } -result {{2.720 pF, OTA 1 tail 189.4 uA, MIM 20420 um2} {1.600 pF, OTA 1 tail 111.4 uA, MIM 12012 um2}}
 
@@ -533,6 +533,25 @@ test sizing-38 {88 uS and 16 uA at 1 pF, read per half} -body {
 test sizing-39 {62 uS and 8 uA at 1 pF, read once on the whole swing} -body {
     lindex [row [sizing --design] "capacitor of review finding R9" 62.0] 3
 } -match decibel -result [eq5_by_hand 62e-6 8e-6 1.2 1]
+
+# ============================================================================
+# Eq. 5 with the Miller OTA read as one pole
+# ============================================================================
+
+# beta gm1 Cs1 / Cc = 0.597 x 108 uS x 0.8 pF / 1.68 pF = 30.70 uS, and the
+# slew current scaled alike, 16 uA x 30.70 / 108 = 4.55 uA
+test sizing-67 {Miller row of the R9 table by hand} -body {
+    set found [row [sizing --design] "review finding R9)" 30.7]
+    list [lindex $found 0] [lindex $found 1]
+} -result {30.7 4.5}
+
+test sizing-68 {a beta over 1 fails} -body {
+    sizing_status --design --beta 1.2
+} -result {1 {sizing: beta: 1.2 must be at most 1}}
+
+test sizing-69 {a Cc of 0 fails} -body {
+    sizing_status --design --cc 0
+} -result {1 {sizing: cc: 0.0 must be above 0}}
 
 # ============================================================================
 # Searches of the OTA figures at their ends

@@ -18,7 +18,7 @@ Five more targets print reports or views.
 | `make symmetry` | the extracted capacitance of side A against side B of every matched pair (datasheet section 1.4), also run by `make signoff` |
 | `make rings` | the guard rings of every variant: closed in tap, local interconnect and metal1, round every device of their kind, tied to VSS or VDD, the n ring in its n-well (datasheet section 1.8), also run by `make signoff` |
 | `make sizing` | the noise budget against OSR and the capacitor picks (doc/sizing.rst) |
-| `make model` | the published code tables, the DC-input codes and the loop model's state ranges and SNDR (doc/model.rst) |
+| `make model` | the published code tables, the DC-input codes, the loop model's state ranges and SNDR (doc/model.rst) and its code-yield prediction from offset sigmas |
 | `make pictures` | the block schematics as doc/NAME.svg for the datasheet |
 
 `make simnetlists` writes each variant's netlist with its junction areas to build/netlist/sim, for the characterisation decks in benches/char, which run from build/char (for example `ngspice -b ../../benches/char/logic.sp`).
@@ -102,7 +102,7 @@ Each block is an xschem schematic and symbol in blocks/NAME/, built from the var
 | signoff/ | enamel.toml, the locked limits copy, pending, crossings.toml for runs outside CI |
 | tests/ | the project's own tests, tests/cases/ for inputs written here, tests/fixtures/ for files copied from elsewhere |
 | sizing/ | noise budget and capacitor sizing script |
-| model/ | behavioural loop model, code tables and DC-input codes |
+| model/ | behavioural loop model, code tables, DC-input codes and code-yield prediction |
 | doc/ | design review, datasheet, sizing report and loop model report |
 
 Built files (GDS, netlists, logs) go under build/ and are never committed.
