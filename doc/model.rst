@@ -202,3 +202,31 @@ Design review case S2 is shown with the same model. The input passes x - 0.016 x
      - -60.02
 
 With the harmonic in band the SNDR reads the 60 dB that the distortion allows, in the short and the long record alike. With the tone on bin 3 of a 2048-point record the harmonic falls out of band, and only the skirt of its window lobe on bin 8 is counted, so the reading depends on the window rather than on the distortion. The sdm_fft tone must therefore keep its second and third harmonics in band in both forms, which is the rule of case S2.
+
+7. Code yield with offsets
+--------------------------
+
+``tclsh model/yield.tcl`` runs the code test of section 2 with the input offsets of both OTAs and of the comparator. Each OTA offset steps onto its output when the OTA comes out of reset and adds its charge on every sampling capacitor of its integrator once a clock, so an offset of OTA 2 reaches the comparator as (1 + 0.9 k) times itself after k clocks (Cu2 + Cx2 + Cd2 = 0.9 Cf2), and an offset of OTA 1 reaches it through Cu2. The comparator offset moves each decision's threshold. With the earlier decisions unchanged each comparator input is linear in an offset, so the least offset that breaks a code follows exactly from the offset-free inputs and their sensitivities. A Monte Carlo over 10,000 dies with normal offsets from a fixed seed then gives the fraction of dies with every code right. The table gives the run of ``make model`` with the measured sigmas of datasheet section 2.11 (3.11 mV for each OTA and 1.40 mV for the comparator pair).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Offset alone
+     - breaks a code at (mV)
+     - bin and clock
+     - dies with every code right
+   * - OTA 1
+     - 11.43
+     - 1 and 10, clock 3
+     - 99.97 %
+   * - OTA 2
+     - 5.26
+     - 5 and 6, clock 1
+     - 91.07 %
+   * - comparator
+     - 10.00
+     - 5 and 6, clock 1
+     - 100 %
+
+With all three offsets 88.34 % of dies give every code right. The breaking values agree with the charge model of review finding T3 (5.3 mV, 11.4 mV and 10 mV), and the comparator's equals the least decision of the code table in section 2. tests/yield.test checks an offset just past and just under each breaking value in the simulation, the (1 + 0.9 k) growth by hand, zero sigmas, both orders of unequal OTA sigmas and garbled inputs.

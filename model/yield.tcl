@@ -7,9 +7,11 @@ namespace eval yield {
     variable root [file dirname $here]
 
     variable k 4
+    # Sigmas of ota_offset at tt and of the comparator pair (datasheet
+    # sections 2.11 and 1.3)
     variable defaults {
-        sigma-ota1  3.1
-        sigma-ota2  3.1
+        sigma-ota1  3.11
+        sigma-ota2  3.11
         sigma-comp  1.40
         dies        10000
         seed        20261224

@@ -37,6 +37,8 @@ Run times were measured with farm-bench on a clean clone of main at e65e344, wit
 
 `make test` doubled against the 177.5 s at 804fb7e, mostly in tests/char.test, whose mirror deck now runs two more variants with their Monte Carlo. The ota_loop bench costs 11.5 s of one core a corner for its three networks (`signoff sim signoff/enamel.toml ota_loop --corner ss_hot -j 1`, median of three at 1be3195), and `signoff run` runs it at three corners.
 
+The benches of the OTA's settling, reset and offset came later and were timed once each with `time` on the working tree that added them, with other runs sharing the machine: `signoff sim signoff/enamel.toml ota_settle --corner tt` took 99.5 s, most of it the settling run at a relative tolerance of 1e-5, and the 40 mismatch samples of ota_offset took 28 s of one core in all. `make signoff` on that tree, with layouts and netlists already built, took 197.8 s of wall time and 659.6 s of CPU.
+
 ## 2. Sign-off
 
 The project needs the `signoff` command of this machine (`signoff help`), which judges DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, and the specification rows on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, which is the normal state while the modulator is being built.
