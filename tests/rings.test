@@ -365,7 +365,7 @@ test rings-51 {the guard_ring_open patch opens every switch ring and nothing els
     list $code $status [failures $output] [lindex [split $output \n] end]
 } -cleanup {
     removeDirectory rings_patched
-} -result [list 0 1 {{rings: tgate_wn112_wp112_l0p35_f14: p ring at 0.125 0.180 gap in li1 at 10.875 11.440, gap in met1 at 10.875 11.440} {rings: tgate_wn12_wp12_l0p35_f3: p ring at 0.125 0.180 gap in li1 at 3.835 7.300, gap in met1 at 3.835 7.300} {rings: tgate_wn2_wp2_l0p35_f1: p ring at 0.125 0.180 gap in li1 at 2.555 5.460, gap in met1 at 2.555 5.460}} "rings: [llength $variant_names] cells, 3 failed"]
+} -result [list 0 1 {{rings: tgate_wn112_wp112_l0p35_f14: p ring at 0.125 0.180 gap in li1 at 10.875 11.440, gap in met1 at 10.875 11.440} {rings: tgate_wn128_wp128_l0p35_f16: p ring at 0.125 0.180 gap in li1 at 12.155 11.440, gap in met1 at 12.155 11.440} {rings: tgate_wn12_wp12_l0p35_f3: p ring at 0.125 0.180 gap in li1 at 3.835 7.300, gap in met1 at 3.835 7.300} {rings: tgate_wn2_wp2_l0p35_f1: p ring at 0.125 0.180 gap in li1 at 2.555 5.460, gap in met1 at 2.555 5.460}} "rings: [llength $variant_names] cells, 4 failed"]
 
 removeDirectory rings_cases
 cleanupTests
