@@ -4,6 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here model.tcl]
+source [file join [file dirname $here] sizing budget.tcl]
 
 proc usage {} {
     return "usage: tclsh model/codes.tcl \[--order 1|2\] \[--k K\] \[--form paper|delaying\]\
@@ -11,24 +12,9 @@ proc usage {} {
 }
 
 proc parse {arguments} {
-    set options [dict create order 2 k 4 form delaying a1 2/5 g 1/5 \
+    set defaults [dict create order 2 k 4 form delaying a1 2/5 g 1/5 \
         cs1 "" cu2 "" cx2 "" cd2 "" vref 0.6 output ""]
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments flag]
-        if {$flag eq "--help"} {
-            puts -nonewline [usage]
-            exit 0
-        }
-        set name [string range $flag 2 end]
-        if {![string match --* $flag] || ![dict exists $options $name]} {
-            error "unknown argument '$flag'"
-        }
-        if {![llength $arguments]} {
-            error "$flag: missing value"
-        }
-        set arguments [lassign $arguments value]
-        dict set options $name $value
-    }
+    set options [lindex [budget::arguments $defaults $arguments [usage]] 0]
     set vref [dict get $options vref]
     if {![string is double -strict $vref] || !($vref > 0 && $vref < 10)} {
         error "vref: '$vref' must be a number of volts above 0 and below 10"

@@ -47,23 +47,7 @@ proc yield::parse {arguments} {
     variable most_sigma
     variable most_dies
     variable most_seed
-    set options $defaults
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments flag]
-        if {$flag eq "--help"} {
-            puts -nonewline [usage]
-            exit 0
-        }
-        set name [string range $flag 2 end]
-        if {![string match --* $flag] || ![dict exists $defaults $name]} {
-            error "unknown argument '$flag'"
-        }
-        if {![llength $arguments]} {
-            error "$flag: missing value"
-        }
-        set arguments [lassign $arguments value]
-        dict set options $name $value
-    }
+    set options [lindex [budget::arguments $defaults $arguments [usage]] 0]
 
     foreach name {sigma-ota1 sigma-ota2 sigma-comp} {
         set sigma [budget::number $name [dict get $options $name]]
@@ -245,10 +229,18 @@ proc yield::normal {} {
     return [expr {$radius * cos(2.0 * acos(-1) * rand())}]
 }
 
-# Dies with every code right, and with each offset alone, as counts. Every
-# die draws e1, e2 and ec in that order whatever the sigmas, so a zero sigma
-# leaves the other offsets' draws as they were.
-proc yield::monte_carlo {loop table sigmas dies seed} {
+# Whether an offset alone stays under the least break of its sign
+proc yield::holds {breaks value} {
+    set best [dict get $breaks [expr {$value > 0 ? "+" : "-"}]]
+    expr {$best eq "" || abs($value) < [lindex $best 0]}
+}
+
+# Dies with every code right, and with each offset alone, as counts. A die
+# with all three offsets is simulated. An offset alone holds every code
+# exactly when it stays under its breaking value, so that count needs no
+# run. Every die draws e1, e2 and ec in that order whatever the sigmas, so
+# a zero sigma leaves the other offsets' draws as they were.
+proc yield::monte_carlo {loop table breaks sigmas dies seed} {
     variable names
     expr {srand($seed)}
     set counts [dict create all 0 ota1 0 ota2 0 comp 0]
@@ -261,7 +253,7 @@ proc yield::monte_carlo {loop table sigmas dies seed} {
             dict incr counts all
         }
         foreach name $names value $offsets {
-            if {[right $loop $table {*}[alone $name $value]]} {
+            if {[holds [dict get $breaks $name] $value]} {
                 dict incr counts $name
             }
         }
@@ -337,7 +329,7 @@ proc yield::main {arguments} {
     foreach name $names {
         dict set sigmas $name [expr {[dict get $options sigma-$name] * 1e-3}]
     }
-    set counts [monte_carlo $loop $table $sigmas [dict get $options dies] [dict get $options seed]]
+    set counts [monte_carlo $loop $table $breaks $sigmas [dict get $options dies] [dict get $options seed]]
 
     report $options $table $breaks $counts
     budget::release

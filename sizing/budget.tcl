@@ -61,6 +61,35 @@ proc budget::kelvin {celsius} {
     return [expr {$celsius + 273.15}]
 }
 
+# Options of a script as "--name value" over a dict of defaults, and bare
+# switches. Returns {options switches}, the switches in the order given;
+# --help prints the usage text and ends the script.
+proc budget::arguments {defaults arguments usage {switches {}}} {
+    set options $defaults
+    set given {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments flag]
+        if {$flag eq "--help"} {
+            puts -nonewline $usage
+            exit 0
+        }
+        if {$flag in $switches} {
+            lappend given $flag
+            continue
+        }
+        set name [string range $flag 2 end]
+        if {![string match --* $flag] || ![dict exists $defaults $name]} {
+            error "unknown argument '$flag'"
+        }
+        if {![llength $arguments]} {
+            error "$flag: missing value"
+        }
+        set arguments [lassign $arguments value]
+        dict set options $name $value
+    }
+    return [list $options $given]
+}
+
 # ============================================================================
 # Noise terms of the comparison paper, section 2 and section 3.1
 # ============================================================================

@@ -107,25 +107,8 @@ proc usage {} {
 
 proc parse {arguments} {
     global defaults ranges m_range most_units
-    set options $defaults
-    set runs {}
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments flag]
-        switch -- $flag {
-            --paper  { lappend runs paper; continue }
-            --design { lappend runs design; continue }
-            --help   { puts -nonewline [usage]; exit 0 }
-        }
-        set name [string range $flag 2 end]
-        if {![string match --* $flag] || ![dict exists $defaults $name]} {
-            error "unknown argument '$flag'"
-        }
-        if {![llength $arguments]} {
-            error "$flag: missing value"
-        }
-        set arguments [lassign $arguments value]
-        dict set options $name $value
-    }
+    lassign [budget::arguments $defaults $arguments [usage] {--paper --design}] options switches
+    set runs [lmap switch $switches {string range $switch 2 end}]
     if {![llength $runs]} {
         set runs {paper design}
     }

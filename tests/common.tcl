@@ -33,11 +33,82 @@ proc run_build {table outdir {tree ""}} {
     } output options]
     array unset env ENAMEL_*
     if {$code} {
-        set status [lindex [dict get $options -errorcode] 0]
-        if {$status eq "CHILDSTATUS"} {
-            return [list [lindex [dict get $options -errorcode] 2] $output]
-        }
-        return [list 255 $output]
+        return [list [child_code $options] $output]
     }
     return [list 0 $output]
 }
+
+# ============================================================================
+# Benches on stand-ins
+# ============================================================================
+
+# Exit code of a failed exec from its options, 255 when no child ended
+proc child_code {options} {
+    set status [dict get $options -errorcode]
+    expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : 255}
+}
+
+# Netlists benches/NAME.sch in a copy of the tree, so that build/ lands
+# there; returns {exit-code output}
+proc netlist_bench {tree name} {
+    global root
+    file mkdir [file join $tree benches]
+    file copy [file join $root cells] [file join $root blocks] $tree
+    file copy [file join $root benches $name.sch] [file join $tree benches]
+    set code [catch {
+        exec sh [file join $tree cells netlist.sh] --bench $name 2>@1
+    } output options]
+    if {$code} {set code [child_code $options]}
+    list $code $output
+}
+
+# Writes DECK's lines after its title behind a title, VDD and the given
+# lines, runs it in FOLDER; returns {exit-code output}
+proc standin_run {folder deck name lines} {
+    set channel [open $deck]
+    set body [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel [join [concat [list "$name on stand-ins" ".param vdd = 1.2"] $lines $body] \n]
+    close $channel
+    set here [pwd]
+    cd $folder
+    set code [catch {exec ngspice -b $path 2>@1} output options]
+    cd $here
+    if {$code} {set code [child_code $options]}
+    list $code $output
+}
+
+# Printed lines, name -> text as printed
+proc printed {output} {
+    set found {}
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (.*)$} $output] {
+        dict set found $name $value
+    }
+    return $found
+}
+
+# ngspice prints some figures with an upper-case exponent
+proc finite {value} {
+    regexp {^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $value
+}
+
+# Printed figures, name -> value; a figure printed empty or not as a
+# finite number is refused in the name of the test file
+proc printed_figures {file output} {
+    dict map {name value} [printed $output] {
+        if {![finite $value]} {error "$file: $name printed as '$value'"}
+        set value
+    }
+}
+
+# Figures of a run {exit-code output}; a failed run or an ngspice error is
+# refused as well
+proc run_figures {file run} {
+    lassign $run code output
+    if {$code} {error "$file: ngspice exit $code\n$output"}
+    if {[regexp -line {^Error.*$} $output line]} {error "$file: $line"}
+    printed_figures $file $output
+}
+

@@ -29,46 +29,6 @@ proc cell_lines {{ota ota} {cmfb cmfb}} {
     lmap name [list $ota $cmfb {*}$arrays] {string cat ".include " [standin $name]}
 }
 
-# Netlists the bench in a copy of the tree, so that build/ lands there;
-# returns {exit-code output}
-proc netlist_bench {tree} {
-    global root
-    file mkdir [file join $tree benches]
-    file copy [file join $root cells] [file join $root blocks] $tree
-    file copy [file join $root benches ota_loop.sch] [file join $tree benches]
-    set code [catch {
-        exec sh [file join $tree cells netlist.sh] --bench ota_loop 2>@1
-    } output options]
-    if {$code} {
-        set status [lindex [dict get $options -errorcode] 0]
-        set code [expr {$status eq "CHILDSTATUS"
-            ? [lindex [dict get $options -errorcode] 2] : 255}]
-    }
-    list $code $output
-}
-
-# Writes DECK's lines after its title behind a title, VDD and the given
-# lines, runs it in FOLDER; returns {exit-code output}
-proc deck_run {folder deck name lines} {
-    set channel [open $deck]
-    set body [lrange [split [read $channel] \n] 1 end]
-    close $channel
-    set path [file join $folder $name.sp]
-    set channel [open $path w]
-    puts $channel [join [concat [list "$name on stand-ins" ".param vdd = 1.2"] $lines $body] \n]
-    close $channel
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b $path 2>@1} output options]
-    cd $here
-    if {$code} {
-        set status [lindex [dict get $options -errorcode] 0]
-        set code [expr {$status eq "CHILDSTATUS"
-            ? [lindex [dict get $options -errorcode] 2] : 255}]
-    }
-    list $code $output
-}
-
 # Writes DECK to PATH without its noise section, from the rule above its
 # title to .endc
 proc without_noise {deck path} {
@@ -89,33 +49,17 @@ proc bench_run {folder lines} {
     global bench
     set deck [file join $folder ota_loop_no_noise.sp]
     without_noise $bench $deck
-    deck_run $folder $deck ota_loop $lines
-}
-
-# Printed figures, name -> value; a figure printed empty or not as a
-# finite number is refused
-proc figures {output} {
-    set found {}
-    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (.*)$} $output] {
-        if {![regexp {^-?[0-9]+(\.[0-9]*)?(e[-+]?[0-9]+)?$} $value]} {
-            error "ota_loop.test: $name printed as '$value'"
-        }
-        dict set found $name $value
-    }
-    return $found
+    standin_run $folder $deck ota_loop $lines
 }
 
 proc bench_figures {folder lines} {
-    lassign [bench_run $folder $lines] code output
-    if {$code} {error "ota_loop.test: ngspice exit $code\n$output"}
-    if {[regexp -line {^Error.*$} $output line]} {error "ota_loop.test: $line"}
-    figures $output
+    run_figures ota_loop.test [bench_run $folder $lines]
 }
 
 # numpy is kept to one thread, as ngspice is
 proc hand {args} {
     global hand_script
-    figures [exec env OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 \
+    printed_figures ota_loop.test [exec env OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 \
         python3 $hand_script {*}$args]
 }
 
@@ -162,7 +106,7 @@ set bench [file join $tree build bench ota_loop.sp]
 # Deck from the schematic
 # ============================================================================
 
-set netlisted [netlist_bench $tree]
+set netlisted [netlist_bench $tree ota_loop]
 
 # Every X line of the deck, continuations joined, by the cell it places
 test ota_loop-1 {the bench netlists to a deck that places the cells and holds none} -body {
@@ -244,8 +188,8 @@ test ota_loop-9 {every figure of the bench is printed, and no other} -body {
 # ============================================================================
 
 test ota_loop-10 {an L/C break agrees with the probe within 2 deg and 1 dB} -body {
-    lassign [deck_run $folder [file join $standins lc_break.sp] lc_break [cell_lines]] code output
-    set broken [figures $output]
+    lassign [standin_run $folder [file join $standins lc_break.sp] lc_break [cell_lines]] code output
+    set broken [printed_figures ota_loop.test $output]
     list $code [expr {abs([dict get $broken lc_pm_deg] - [dict get $got pm_deg]) <= 2}] \
         [expr {abs([dict get $broken lc_dc_gain_db] - [dict get $got dc_gain_db]) <= 1}]
 } -result {0 1 1}
@@ -331,13 +275,13 @@ test ota_loop-18 {each cell missing in turn stops the bench before any figure} -
     lmap line $lines {
         lassign [bench_run $folder [lsearch -all -inline -exact -not $lines $line]] code output
         set cell [file rootname [file tail [lindex $line 1]]]
-        list $code [dict size [figures $output]] [regexp "unknown subckt:.* $cell\\M" $output]
+        list $code [dict size [printed_figures ota_loop.test $output]] [regexp "unknown subckt:.* $cell\\M" $output]
     }
 } -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1}}
 
 test ota_loop-19 {a cell one port short stops the bench before any figure} -body {
     lassign [bench_run $folder [cell_lines short_ports]] code output
-    list $code [dict size [figures $output]]
+    list $code [dict size [printed_figures ota_loop.test $output]]
 } -result {1 0}
 
 # ============================================================================
@@ -348,9 +292,9 @@ test ota_loop-19 {a cell one port short stops the bench before any figure} -body
 # voids a sign-off run, and never print a default. The stand-ins still give
 # an input-referred total.
 test ota_loop-20 {on stand-ins the noise groups fail loudly and only the total prints} -body {
-    lassign [deck_run $folder $bench ota_loop [cell_lines]] code output
+    lassign [standin_run $folder $bench ota_loop [cell_lines]] code output
     list [regexp -line {^Error: RHS "onoise_total\.m\.xota1\.xpair\.xa\.\S+" invalid$} $output] \
-        [lsearch -all -inline -glob [dict keys [figures $output]] noise_*]
+        [lsearch -all -inline -glob [dict keys [printed_figures ota_loop.test $output]] noise_*]
 } -result {1 noise_uv}
 
 removeDirectory ota_loop_tree

@@ -39,78 +39,13 @@ proc ota_lines {gm imax {ota ota}} {
     concat [cell_lines $ota] [list ".param settle_gm = $gm" ".param settle_imax = $imax"]
 }
 
-# Netlists the bench in a copy of the tree, so that build/ lands there;
-# returns {exit-code output}
-proc netlist_bench {tree} {
-    global root
-    file mkdir [file join $tree benches]
-    file copy [file join $root cells] [file join $root blocks] $tree
-    file copy [file join $root benches ota_settle.sch] [file join $tree benches]
-    set code [catch {
-        exec sh [file join $tree cells netlist.sh] --bench ota_settle 2>@1
-    } output options]
-    if {$code} {
-        set status [lindex [dict get $options -errorcode] 0]
-        set code [expr {$status eq "CHILDSTATUS"
-            ? [lindex [dict get $options -errorcode] 2] : 255}]
-    }
-    list $code $output
-}
-
-# Writes DECK's lines after its title behind a title, VDD and the given
-# lines, runs it in FOLDER; returns {exit-code output}
-proc deck_run {folder deck name lines} {
-    set channel [open $deck]
-    set body [lrange [split [read $channel] \n] 1 end]
-    close $channel
-    set path [file join $folder $name.sp]
-    set channel [open $path w]
-    puts $channel [join [concat [list "$name on stand-ins" ".param vdd = 1.2"] $lines $body] \n]
-    close $channel
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b $path 2>@1} output options]
-    cd $here
-    if {$code} {
-        set status [lindex [dict get $options -errorcode] 0]
-        set code [expr {$status eq "CHILDSTATUS"
-            ? [lindex [dict get $options -errorcode] 2] : 255}]
-    }
-    list $code $output
-}
-
 proc bench_run {folder lines} {
     global bench
-    deck_run $folder $bench ota_settle $lines
-}
-
-# Printed lines, name -> text as printed
-proc printed {output} {
-    set found {}
-    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (.*)$} $output] {
-        dict set found $name $value
-    }
-    return $found
-}
-
-proc finite {value} {
-    regexp {^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $value
-}
-
-# Printed figures, name -> value; a figure printed empty or not as a
-# finite number is refused
-proc figures {output} {
-    dict map {name value} [printed $output] {
-        if {![finite $value]} {error "ota_settle.test: $name printed as '$value'"}
-        set value
-    }
+    standin_run $folder $bench ota_settle $lines
 }
 
 proc bench_figures {folder lines} {
-    lassign [bench_run $folder $lines] code output
-    if {$code} {error "ota_settle.test: ngspice exit $code\n$output"}
-    if {[regexp -line {^Error.*$} $output line]} {error "ota_settle.test: $line"}
-    figures $output
+    run_figures ota_settle.test [bench_run $folder $lines]
 }
 
 # Names of the wanted figures that miss by more than their tolerance, a
@@ -187,7 +122,7 @@ set bench [file join $tree build bench ota_settle.sp]
 # Deck from the schematic
 # ============================================================================
 
-set netlisted [netlist_bench $tree]
+set netlisted [netlist_bench $tree ota_settle]
 
 # Every X line of the deck, continuations joined, by the cell it places
 test ota_settle-1 {the bench netlists to a deck that places the cells and holds none} -body {

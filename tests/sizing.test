@@ -540,6 +540,20 @@ test sizing-39 {62 uS and 8 uA at 1 pF, read once on the whole swing} -body {
 
 # beta gm1 Cs1 / Cc = 0.597 x 108 uS x 0.8 pF / 1.68 pF = 30.70 uS, and the
 # slew current scaled alike, 16 uA x 30.70 / 108 = 4.55 uA
+test sizing-70 {the OTA figures of the R9 table just past their ranges fail} -body {
+    lmap past {
+        {--pair-gm 0.999e-7}
+        {--pair-gm 0.1001}
+        {--tail 0.999e-9}
+        {--tail 0.1001}
+        {--cc 0.999e-15}
+        {--cc 1.0001e-10}
+        {--beta 1.0001}
+    } {
+        lindex [sizing_status --design {*}$past] 1
+    }
+} -result {{sizing: pair-gm: 9.99e-8 S must be at least 1e-7} {sizing: pair-gm: 0.1001 S must be at most 0.1} {sizing: tail: 9.99e-10 A must be at least 1e-9} {sizing: tail: 0.1001 A must be at most 0.1} {sizing: cc: 9.99e-16 F must be at least 1e-15} {sizing: cc: 1.0001e-10 F must be at most 100e-12} {sizing: beta: 1.0001 must be at most 1}}
+
 test sizing-67 {Miller row of the R9 table by hand} -body {
     set found [row [sizing --design] "review finding R9)" 30.7]
     list [lindex $found 0] [lindex $found 1]

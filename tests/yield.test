@@ -12,6 +12,10 @@ set codes_script [file join $root model codes.tcl]
 set delaying     [model::settings -form delaying]
 set loop         [yield::loop $delaying 0.6]
 set table        [yield::table $delaying $loop]
+set breaks       [dict create]
+foreach name {ota1 ota2 comp} {
+    dict set breaks $name [yield::breaks $loop $table $name]
+}
 
 # Exit code and output, stderr included
 proc yield_status {args} {
@@ -48,8 +52,27 @@ proc fraction {counts dies} {
 # ============================================================================
 
 test yield-1 {zero sigmas give every code right on every die} -body {
-    yield::monte_carlo $loop $table {ota1 0.0 ota2 0.0 comp 0.0} 20 20261224
+    yield::monte_carlo $loop $table $breaks {ota1 0.0 ota2 0.0 comp 0.0} 20 20261224
 } -result {all 20 ota1 20 ota2 20 comp 20}
+
+# The Monte Carlo counts an offset alone from its breaking value; here the
+# same offsets are simulated, die by die, on both sides of every break
+test yield-18 {an offset alone holds exactly when the simulation reads every code} -body {
+    set wrong {}
+    foreach name {ota1 ota2 comp} {
+        foreach sign {+ -} {
+            set value [lindex [dict get $breaks $name $sign] 0]
+            foreach scale {0.5 0.99 1.01 1.5 3} {
+                set offset [expr {($sign eq "-" ? -1 : 1) * $scale * $value}]
+                set simulated [yield::right $loop $table {*}[yield::alone $name $offset]]
+                if {$simulated != [yield::holds [dict get $breaks $name] $offset]} {
+                    lappend wrong "$name $offset"
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
 
 test yield-2 {each offset just past its break fails a code, just under it does not} -body {
     set wrong {}
@@ -96,20 +119,20 @@ test yield-5 {OTA 2 breaks a code before OTA 1} -body {
 
 test yield-6 {the same seed gives the same yield} -body {
     set sigmas {ota1 3.1e-3 ota2 3.1e-3 comp 1.4e-3}
-    expr {[yield::monte_carlo $loop $table $sigmas 300 7]
-          eq [yield::monte_carlo $loop $table $sigmas 300 7]}
+    expr {[yield::monte_carlo $loop $table $breaks $sigmas 300 7]
+          eq [yield::monte_carlo $loop $table $breaks $sigmas 300 7]}
 } -result 1
 
 test yield-7 {another seed runs to a fraction} -body {
     set sigmas {ota1 3.1e-3 ota2 3.1e-3 comp 1.4e-3}
-    set first [fraction [yield::monte_carlo $loop $table $sigmas 300 7] 300]
-    set second [fraction [yield::monte_carlo $loop $table $sigmas 300 8] 300]
+    set first [fraction [yield::monte_carlo $loop $table $breaks $sigmas 300 7] 300]
+    set second [fraction [yield::monte_carlo $loop $table $breaks $sigmas 300 8] 300]
     expr {$first >= 0 && $first <= 1 && $second >= 0 && $second <= 1}
 } -result 1
 
 test yield-8 {the yield falls further when OTA 2 carries the larger offset} -body {
-    set first [fraction [yield::monte_carlo $loop $table {ota1 6e-3 ota2 1e-3 comp 0.0} 400 7] 400]
-    set second [fraction [yield::monte_carlo $loop $table {ota1 1e-3 ota2 6e-3 comp 0.0} 400 7] 400]
+    set first [fraction [yield::monte_carlo $loop $table $breaks {ota1 6e-3 ota2 1e-3 comp 0.0} 400 7] 400]
+    set second [fraction [yield::monte_carlo $loop $table $breaks {ota1 1e-3 ota2 6e-3 comp 0.0} 400 7] 400]
     expr {$second < $first}
 } -result 1
 
