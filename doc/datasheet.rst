@@ -725,7 +725,7 @@ The Monte Carlo figures of the first two mirrors moved in this run, from a mean 
 
 A logic gate is drawn with its nfets in a substrate ring in the lower part of the cell and its pfets in an n-well ring above it. The rings and rows stand at the same heights in every variant, so every logic cell is 11.50 um tall and gates abut side by side, and ``logic::row`` draws several gates between one pair of rings. This height holds fingers up to 2.0 um for the nfets and 4.0 um for the pfets. Inputs A and B enter at the bottom edge and Y leaves at the top edge, on metal2, because the left and right edges are where gates abut. The series devices of a NAND2 or NOR2 share one internal node X, joined on metal2 across the fingers.
 
-The table gives the figures of logic.sp (``make simnetlists``, then ``ngspice -b ../../benches/char/logic.sp`` from build/char, at commit dc57dd8). Each gate under test is driven by a copy of itself that drives three more copies, and it drives four copies of itself, so both its edges are fan-out-of-four edges. The other input of the NAND2 is held at VDD and that of the NOR2 at VSS, and delays are from input A, 50 % to 50 %. The threshold is the input at which the output of an unloaded gate equals its input. The energy is half the charge drawn through the supply pin of the gate under test over one cycle, times VDD, less its leakage over that time. It holds the gate's own drain charge, the input charge of its four loads with their Miller charge, and the crowbar charge, but not the charge that its driver puts into its input. Leakage is the mean supply current of a gate with its input low and with it high.
+The table gives the figures of logic.sp (``make simnetlists``, then ``ngspice -b ../../benches/char/logic.sp`` from build/char, at commit dc57dd8), before extraction. The drawn cells, with their own wiring, are slower, the small inverter most. Each gate under test is driven by a copy of itself that drives three more copies, and it drives four copies of itself, so both its edges are fan-out-of-four edges. The other input of the NAND2 is held at VDD and that of the NOR2 at VSS, and delays are from input A, 50 % to 50 %. The threshold is the input at which the output of an unloaded gate equals its input. The energy is half the charge drawn through the supply pin of the gate under test over one cycle, times VDD, less its leakage over that time. It holds the gate's own drain charge, the input charge of its four loads with their Miller charge, and the crowbar charge, but not the charge that its driver puts into its input. Leakage is the mean supply current of a gate with its input low and with it high.
 
 .. list-table::
    :header-rows: 1
@@ -1198,7 +1198,7 @@ The tail is output OUT1 of a PMOS cascode mirror whose reference is the IBIAS pi
 
 While RST is high the output branches carry no current, so the OTA cannot push its offset into the integrator's reset switches (review finding R4 and second review case S1). A PMOS header on the common source of the second-stage loads opens with RST, and an NMOS footer on the common source of the second stage opens with RSTB from an inverter. The first stage and the bias stay on, so the first-stage outputs keep their operating point through the reset. In normal operation the header drops 4.7 mV to 6.2 mV and the footer 4.8 mV to 8.2 mV at the three corners, each on a node that is a virtual ground for the differential signal (ota_headroom, ``signoff sim signoff/crossings.toml ota_headroom --schematic``). The output-plate reset switch of Cf1 that must then discharge Cf1 alone is sized in section 1.1.
 
-The CMFB holds two units (160 fF) from each output to CMC, the sense capacitors, and one unit a side, the refresh capacitors, which sit across the sense capacitors in phase 1 and are charged between VCM and CMREF in phase 2. The CMFB acts on the gates of the second-stage loads, where one inversion lies between the control pin and the outputs, so its loop is negative (review finding R1). CMREF is the IBIAS node. The second-stage loads have the length of the tail mirror's devices and nearly their current density (0.14 uA/um against 0.125 uA/um), so the refresh holds the load gates near the level at which they carry the second-stage current. The outputs' common mode then sits 36 mV to 44 mV under VCM at the three corners, because the loads run at a larger source-drain voltage and a little more current density than the mirror's reference.
+The CMFB holds two units (160 fF) from each output to CMC, the sense capacitors, and one unit a side, the refresh capacitors, which sit across the sense capacitors in phase 1 and are charged between VCM and CMREF in phase 2. The CMFB acts on the gates of the second-stage loads, where one inversion lies between the control pin and the outputs, so its loop is negative (review finding R1). CMREF is the IBIAS node. The second-stage loads have the length of the tail mirror's devices and nearly their current density (0.14 uA/um against 0.125 uA/um), so the refresh holds the load gates near the level at which they carry the second-stage current. The outputs' common mode then sits 36 mV to 44 mV under VCM at the three corners, because the loads run at a larger source-drain voltage and a little more current density than the mirror's reference. The refresh moves charge onto CMC only in phase 2, so both phases must run while RST is high, and after power-up the output common mode needs many clocks of both phases before the integrator can be used.
 
 2.2 Ports
 ~~~~~~~~~
@@ -1260,7 +1260,7 @@ The CMFB's ports are listed below in port order. The switches are transmission g
      - phase 1 and its complement, refresh capacitors across the sense capacitors
    * - PH2, PH2B
      - in
-     - phase 2 and its complement, refresh capacitors to VCM and CMREF
+     - phase 2 and its complement, refresh capacitors to VCM and CMREF, running while RST is high
    * - VDD, VSS
      - inout
      - 1.2 V supply and ground
@@ -1451,12 +1451,12 @@ The table gives the figures of ``signoff run signoff/enamel.toml`` at commit 81b
      - 116.5
      -
 
-Phase 1 is the hardest case, as the plan expected, because its feedback factor is 0.81 to 0.85 while its load is nearly that of phase 2. The array parasitics lower every feedback factor against the drawn capacitances (0.69 in phase 2 with the schematic arrays), which costs loop bandwidth and adds phase margin. Once the OTA itself is extracted its own Miller array adds about 180 fF of bottom-plate capacitance to each output, so phase 1 will lose a few degrees of this margin in the layout.
+Phase 1 is the hardest case, as the plan expected, because its feedback factor is 0.81 to 0.85 while its load is nearly that of phase 2. The array parasitics lower every feedback factor against the drawn capacitances (0.69 in phase 2 with the schematic arrays), which costs loop bandwidth and adds phase margin. With the extracted views of the OTA's own primitives, and with the second integrator's input switch between each output and Cu2, the phase-1 margin falls under the 55-degree row at ff_cold, so ota_pm_ph1 is expected to fail once the OTA is laid out.
 
 2.5 Crossings and headroom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ota_loop was run once outside CI at the crossings of the operating range with ``signoff sim signoff/crossings.toml ota_loop --corner NAME`` at commit b32c16d (OTA and CMFB schematic, integrator arrays extracted). signoff/crossings.toml adds the corners ss_cold_low (ss, -40 C, 1.14 V), ff_hot_low (ff, 85 C, 1.14 V), ss_low_cap (ss, 27 C, low R and C) and ff_high_cap (ff, 27 C, high R and C) to the sign-off configuration.
+The operating range is 1.14 V to 1.26 V and -40 C to 85 C. ota_loop was run once outside CI at the crossings of this range with ``signoff sim signoff/crossings.toml ota_loop --corner NAME`` at commit b32c16d (OTA and CMFB schematic, integrator arrays extracted). signoff/crossings.toml adds the corners ss_cold_low (ss, -40 C, 1.14 V), ff_hot_low (ff, 85 C, 1.14 V), ss_low_cap (ss, 27 C, low R and C) and ff_high_cap (ff, 27 C, high R and C) to the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -1600,7 +1600,7 @@ One OTA with its CMFB draws 106 uA to 116 uA at the three corners and up to 121 
 2.9 Settling
 ~~~~~~~~~~~~
 
-ota_settle (benches/ota_settle.sch) runs the first integrator through transmission-gate primitives with bench clocks at 5.12 MHz, phases of 93 ns and 2.33 ns of non-overlap. The input and DAC switches are tgate_wn112_wp112_l0p35_f14, the top-plate switches tgate_wn12_wp12_l0p35_f3 as stand-ins for the single NMOS devices of the plan, and Cu2 of the second integrator's array samples the output in phase 1 through the input switch. Cs1, Cf1 and Cu2 are the extracted arrays. The bench takes the largest step of the loop model, a1 (x - y) = 0.4 x 1.5 reference units, or 0.36 V differential, down and then back up (x = 0.5 with y = -1, then x = -0.5 with y = +1). Every phase of the settling run is four times as long, so each phase 2 reaches its final value. The error at the end of a normal phase is read against that value in the same run. The slew rate is taken from 20 % to 80 % of the step, because the switched plates first kick the output the other way. The settling times are the last instants at which the output is outside 0.1 % and 0.01 % of the step, and the time constant is the time between the 1 % and 0.1 % instants over ln 10. The table gives the figures of ``make signoff`` on the working tree of the commit that adds this section, just before it was committed (build/signoff/enamel/spec/ota_settle/CORNER/run.log).
+ota_settle (benches/ota_settle.sch) runs the first integrator through transmission-gate primitives with bench clocks at 5.12 MHz, phases of 93 ns and 2.33 ns of non-overlap. The input and DAC switches are tgate_wn112_wp112_l0p35_f14, the top-plate switches tgate_wn12_wp12_l0p35_f3 as stand-ins for the single NMOS devices of the plan, and Cu2 of the second integrator's array samples the output in phase 1 through the input switch. Cs1, Cf1 and Cu2 are the extracted arrays. The OTA's own primitives are schematics in this run. With their extracted views the error at the end of phase 2 is several times larger at tt and ff_cold, and no corner settles to 0.1 % within 93 ns. The bench takes the largest step of the loop model, a1 (x - y) = 0.4 x 1.5 reference units, or 0.36 V differential, down and then back up (x = 0.5 with y = -1, then x = -0.5 with y = +1). Every phase of the settling run is four times as long, so each phase 2 reaches its final value. The error at the end of a normal phase is read against that value in the same run. The slew rate is taken from 20 % to 80 % of the step, because the switched plates first kick the output the other way. The settling times are the last instants at which the output is outside 0.1 % and 0.01 % of the step, and the time constant is the time between the 1 % and 0.1 % instants over ln 10. The table gives the figures of ``make signoff`` on the working tree of the commit that adds this section, just before it was committed (build/signoff/enamel/spec/ota_settle/CORNER/run.log).
 
 .. list-table::
    :header-rows: 1

@@ -217,3 +217,8 @@ The runs of this project found the cases below, which no review had named. Each 
      - When RST falls the header of the second-stage loads turns on and their common source jumps by about 0.34 V, which couples into CMC through the loads' gate capacitance, and the output common mode falls until the CMFB's refresh brings it back (datasheet section 2.12).
      - CMC is held at its refresh level until the header has turned on, or the output branches are turned off in a way that leaves the loads' source still.
      - own:case:release_cm
+   * - F4
+     - Schematic primitives flatter the OTA
+     - Extracted primitives and the Cu2 input switch take phase 1 under 55 degrees at ff_cold, and 0.1 % settling beyond 93 ns (datasheet sections 2.4, 2.9).
+     - OTA figures come from extracted primitives.
+     - enamel:spec:ota_pm_ph1
